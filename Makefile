@@ -3,7 +3,7 @@ GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep clean
+.PHONY: all deps rtl cells test check sine replica-sweep mismatch clean
 
 all: rtl cells
 
@@ -37,6 +37,13 @@ sine: deps all
 replica-sweep: deps all
 	signoff sim signoff/bilfold.toml replica_sweep --corner typ,slow_hot,slow_cold,fast_cold -j 4 --out build/replica_sweep
 	$(PYTHON) -m bilfold.replica_sweep --record build/replica_sweep/spec/replica_sweep doc/replica_sweep.txt
+
+# transistor-level INL, DNL and missing codes over 20 fixed-seed draws at typical, recorded in
+# doc/mismatch.txt with any draw that failed
+mismatch: deps all
+	-signoff sim signoff/bilfold.toml mismatch --corner typ --samples 20 -j $$(nproc) --out build/mismatch
+	$(PYTHON) -m bilfold.mismatch --record build/mismatch/spec/mismatch doc/mismatch.txt
+	cat doc/mismatch.txt
 
 clean:
 	rm -rf build

@@ -34,7 +34,10 @@ def comparator_offset_ua(corner):
     return float(found[0])
 
 
-def sweep_deck(corner, code):
+def sweep_deck(corner, code, low=-SWEEP_SPAN, high=SWEEP_SPAN, duration=SWEEP, saved=()):
+    """The fine path at a fixed trim code with its input swept from low to high volts over
+    duration seconds, once the bias has settled; the fine currents and any saved vectors are
+    written to sweep.txt."""
     trims = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
     fine_outputs = " ".join(f"c{i}" for i in range(16))
     probes = " ".join(f"i(v.xadc.vprobe_{side}{i})" for i in range(16) for side in "pn")
@@ -47,23 +50,33 @@ def sweep_deck(corner, code):
         "* comparators held in reset",
         "vstrobe strobe 0 0",
         "* 0.3 V/us, slow enough that the folders' lag of a few ns shifts every crossing alike",
-        f"vd vd 0 pwl(0 {-SWEEP_SPAN} {spice.SETTLE} {-SWEEP_SPAN} {spice.SETTLE + SWEEP} {SWEEP_SPAN})",
+        f"vd vd 0 pwl(0 {low} {spice.SETTLE} {low} {spice.SETTLE + duration} {high})",
         "ehp hp 0 vol='0.8 + v(vd)/2'",
         "ehn hn 0 vol='0.8 - v(vd)/2'",
         f"xadc hp hn strobe vrt vrb trim4 trim3 trim2 trim1 trim0 ready {fine_outputs} vdd 0 bilfold_fine_path",
         ".control",
-        f"tran 1n {spice.SETTLE + SWEEP}",
+        f"tran 1n {spice.SETTLE + duration}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata sweep.txt v(vd) {probes}",
+        f"wrdata sweep.txt v(vd) {probes} {' '.join(saved)}".rstrip(),
         ".endc",
         ".end",
     ]) + "\n"
 
 
+def fine_currents(sweep):
+    """Input in volts and the sixteen fine signals, I(p) - I(n), over the sweep after the bias
+    has settled."""
+    after = sweep["time"] > spice.SETTLE
+    currents = [(sweep[f"i(v.xadc.vprobe_p{i})"] - sweep[f"i(v.xadc.vprobe_n{i})"])[after] for i in range(16)]
+    return sweep["v(vd)"][after], currents
+
+
 def transitions(vd, fine_currents, offset):
-    """Transition levels T1..T63 in LSB from the zero crossings of each fine signal."""
+    """Transition levels T1..T63 in LSB from the zero crossings of each fine signal, each moved
+    by its comparator's offset in amperes (one value for all sixteen, or one each)."""
     x = np.asarray(vd) / LSB + 32
+    offsets = np.broadcast_to(np.asarray(offset, dtype=float), (len(fine_currents),))
     levels = np.full(64, np.nan)
     slopes = np.full(64, np.nan)
     for index, current in enumerate(fine_currents):
@@ -74,7 +87,7 @@ def transitions(vd, fine_currents, offset):
                 continue
             if not np.isnan(levels[code]):
                 raise measure.RecordError(f"F{index} crosses twice near code {code}")
-            levels[code] = point + offset / gradient
+            levels[code] = point + offsets[index] / gradient
             slopes[code] = gradient
     missing = [code for code in range(1, 64) if np.isnan(levels[code])]
     if missing:
@@ -93,10 +106,7 @@ def main():
         offset = comparator_offset_ua(corner) * 1e-6
         (corner.directory / "fine_path.spice").write_text(top_level().netlist(fine_path=True))
         spice.run(corner, "sweep", sweep_deck(corner, code))
-        sweep = measure.read_wrdata(corner.directory / "sweep.txt")
-        after = sweep["time"] > spice.SETTLE
-        vd = sweep["v(vd)"][after]
-        currents = [(sweep[f"i(v.xadc.vprobe_p{i})"] - sweep[f"i(v.xadc.vprobe_n{i})"])[after] for i in range(16)]
+        vd, currents = fine_currents(measure.read_wrdata(corner.directory / "sweep.txt"))
         levels, slopes = transitions(vd, currents, offset)
         dnl, missing = measure.dnl_from_transitions(levels)
     except measure.RecordError as error:

@@ -78,6 +78,19 @@ def dnl_from_transitions(transitions):
     return widths - 1.0, int(np.count_nonzero(widths <= 0))
 
 
+
+def inl_endpoint(transitions):
+    """INL of each transition level in LSB against the straight line through the first and the
+    last, in units of that line's mean step."""
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.ndim != 1 or len(transitions) < 3 or not np.all(np.isfinite(transitions)):
+        raise RecordError("transition levels are missing or not finite")
+    step = (transitions[-1] - transitions[0]) / (len(transitions) - 1)
+    if not step > 0:
+        raise RecordError("the transition levels do not rise from first to last")
+    line = transitions[0] + step * np.arange(len(transitions))
+    return (transitions - line) / step
+
 def crossings(x, y):
     """Zero crossings of y(x), linearly interpolated, with the sign of the slope at each."""
     x = np.asarray(x, dtype=float)

@@ -141,6 +141,37 @@ Calibration from a ramping supply.
   replica's linear range came out 0.81 of its target. The references come from the bench, so
   the calibration bench now holds them from the start and ramps only the supply.
 
+Matching
+--------
+
+Mismatch benches.
+  The ``matching`` bench takes one fixed-seed draw a run at the typical corner. It sweeps
+  the fine path over three LSB either side of code 32 at trim code 16 from a ramped supply,
+  and reads the crossing of preamp 32 (whose two references are both tap 32, so the ladder
+  drops out), the crossing of F0 against it (folder 0's own output alone there, so the fold
+  pairs, summing sources and mirror, diode against output) and the slope of F0. It then runs
+  the comparator bench and refers its offset to LSB through that slope. The rows
+  ``preamp_match``, ``folder_match`` and ``comparator_match`` hold the sigma over 20 draws to
+  the plan's matching budget (0.12, 0.20 and 0.12 LSB).
+
+  The first cut, before any change (``signoff sim signoff/bilfold.toml matching --corner typ
+  --samples 20``, schematic): preamp crossing sigma 0.197 LSB, F0 against its preamp 0.643
+  LSB, fine slope 5.32 uA/LSB (sigma 0.18). The comparator bench of the first cut spanned only
+  +/-1 uA, so 15 of the 20 draws failed there and gave no comparator figure. The ``mismatch``
+  bench (below) fed the sixteen fine comparators of one draw from ideal current sinks over
+  +/-8 uA and found a sigma of 2.12 uA, or about 0.4 LSB at the first cut's slope.
+
+Transistor-level INL.
+  ``make mismatch`` runs the ``mismatch`` bench over 20 fixed-seed draws at typical and
+  records each in ``doc/mismatch.txt``, failures with their reason. A draw sweeps the whole
+  fine path at trim code 16, takes the zero crossings of the sixteen fine signals, and then
+  moves each by the offset of its comparator, found in one transient of sixteen comparators
+  fed from ideal current sinks at the common current that the sweep measured at their
+  crossings. INL is taken against the straight line through the first and last transitions,
+  and DNL against the 12.5 mV LSB. Two draws of the first cut (seeds 1 and 2, outside the
+  recorded run) gave for seed 1 an INL of 2.77 LSB, DNL of 1.84 LSB and 8 missing codes,
+  and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets.
+
 Block notes
 -----------
 

@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from bilfold import dnl, matching, measure, mismatch
+
+VDD = 1.2
+
+
+def test_inl_endpoint_known_bow():
+    levels = np.arange(1, 64, dtype=float)
+    levels[31] += 0.4
+    inl = measure.inl_endpoint(levels)
+    assert inl[31] == pytest.approx(0.4)
+    assert np.abs(np.delete(inl, 31)).max() < 1e-12
+    # a gain error alone is no INL
+    assert np.abs(measure.inl_endpoint(2 * levels - 5)).max() == pytest.approx(0.4)
+
+
+def test_inl_endpoint_rejects_garbled_levels():
+    with pytest.raises(measure.RecordError):
+        measure.inl_endpoint([1.0, np.nan, 3.0])
+    with pytest.raises(measure.RecordError):
+        measure.inl_endpoint(np.arange(63, 0, -1.0))
+
+
+def test_fine_figures_from_known_crossings():
+    vd = np.linspace(-0.0375, 0.0375, 601)
+    x = vd / dnl.LSB + 32
+    preamp = 0.05 * (x - 32.10)
+    fine = -6e-6 * (x - 32.35)
+    figures = matching.fine_figures(vd, preamp, fine)
+    assert figures["preamp_offset_lsb"] == pytest.approx(0.10, abs=1e-6)
+    assert figures["folder_error_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["fine_slope_ua_per_lsb"] == pytest.approx(6.0, rel=1e-6)
+    swapped = matching.fine_figures(vd, -0.05 * (x - 31.90), 6e-6 * (x - 31.65))
+    assert swapped["preamp_offset_lsb"] == pytest.approx(-0.10, abs=1e-6)
+    assert swapped["folder_error_lsb"] == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_fine_figures_need_exactly_one_crossing():
+    vd = np.linspace(-0.0375, 0.0375, 601)
+    x = vd / dnl.LSB + 32
+    with pytest.raises(measure.RecordError, match="0 crossings"):
+        matching.fine_figures(vd, x * 0 + 1.0, x - 32)
+    with pytest.raises(measure.RecordError, match="2 crossings"):
+        matching.fine_figures(vd, (x - 31) * (x - 33), x - 32)
+
+
+def test_comparator_offset_through_the_slope():
+    assert matching.comparator_figures(1.2, 6.0)["comparator_offset_lsb"] == pytest.approx(0.2)
+    assert matching.comparator_figures(-1.2, 12.0)["comparator_offset_lsb"] == pytest.approx(-0.1)
+    with pytest.raises(measure.RecordError):
+        matching.comparator_figures(1.0, 0.0)
+
+
+def test_per_channel_offsets_move_only_their_own_transitions():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    x = vd / dnl.LSB + 32
+    signals = [(-1) ** np.floor((x - i) / 16) * (np.abs(((x - i) % 16) - 8) - 8) * -1e-6 for i in range(16)]
+    plain, slopes = dnl.transitions(vd, signals, 0.0)
+    offsets = np.zeros(16)
+    offsets[5] = 0.3e-6
+    moved = dnl.transitions(vd, signals, offsets)[0] - plain
+    codes = np.arange(1, 64)
+    own = codes % 16 == 5
+    assert np.allclose(np.abs(moved[own]), 0.3, atol=1e-3)
+    assert np.abs(moved[~own]).max() < 1e-9
+
+
+def offset_record(flips, vdd=VDD):
+    """Strobe and outputs for comparators whose outputs rise at the given ramp differences."""
+    time = np.arange(0, mismatch.START + mismatch.RAMP + 2 * mismatch.PERIOD, 10e-12)
+    strobe = np.where(((time - 2.5e-9) % 5e-9) < 2.5e-9, vdd, 0.0) * (time >= 2.5e-9)
+    difference = -mismatch.RAMP_UA + 2 * mismatch.RAMP_UA * (time - mismatch.START) / mismatch.RAMP
+    columns = {"time": time, "v(strobe)": strobe}
+    edges = measure.edges(time, strobe, vdd / 2, falling=False)
+    for index, flip in enumerate(flips):
+        level = np.zeros_like(time)
+        for edge in edges:
+            at_edge = -mismatch.RAMP_UA + 2 * mismatch.RAMP_UA * (edge - mismatch.START) / mismatch.RAMP
+            if at_edge > flip:
+                level[time >= edge + 0.3e-9] = vdd
+                break
+        columns[f"v(out{index})"] = level
+    return columns, difference
+
+
+def test_offsets_from_a_ramp_both_signs():
+    columns, _ = offset_record([1.3, -2.6])
+    found = mismatch.offsets_ua(columns, VDD, channels=2)
+    # steps of 0.2 uA, read to half a step
+    assert found[0] == pytest.approx(1.3, abs=0.11)
+    assert found[1] == pytest.approx(-2.6, abs=0.11)
+
+
+def test_offsets_outside_the_ramp_fail():
+    columns, _ = offset_record([9.0])
+    with pytest.raises(measure.RecordError, match="does not flip"):
+        mismatch.offsets_ua(columns, VDD, channels=1)
+    columns, _ = offset_record([-9.0])
+    with pytest.raises(measure.RecordError, match="does not flip"):
+        mismatch.offsets_ua(columns, VDD, channels=1)
+
+
+def test_record_lists_failures_and_the_worst_in_either_order(tmp_path):
+    runs = tmp_path / "runs"
+    names = ["inl_lsb", "dnl_lsb", "missing_codes", "fine_inl_lsb", "fine_dnl_lsb", "fine_missing_codes",
+             "offset_sigma_ua", "min_slope_ua_per_lsb"]
+    for order, values in enumerate(([0.9, 0.5], [0.4, 1.1])):
+        target = tmp_path / f"record{order}.txt"
+        for sample, inl in enumerate(values + [None], start=1):
+            folder = runs / f"order{order}" / f"typ_sample_{sample}"
+            folder.mkdir(parents=True)
+            if inl is None:
+                (folder / "mismatch_failure.txt").write_text("no crossing found for transitions [7]\n")
+            else:
+                (folder / "mismatch_draw.txt").write_text("".join(f"{n} = {inl if n == 'inl_lsb' else 0.1}\n" for n in names))
+        mismatch.record(runs / f"order{order}", target)
+        text = target.read_text()
+        assert "failed: no crossing found for transitions [7]" in text
+        assert f"inl_lsb {max(values):.3f}" in text
+        assert "of 3:" in text
+
+
+def test_record_without_runs_fails(tmp_path):
+    with pytest.raises(measure.RecordError):
+        mismatch.record(tmp_path, tmp_path / "out.txt")
