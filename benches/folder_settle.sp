@@ -29,58 +29,68 @@ xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg
 * starting guesses near the running bias, whose start-up latch has a dead operating point too
 .nodeset v(xbias.sense)=0 v(xbias.senseb)={vdd} v(xbias.vbn_master)=0.3
 + v(xbias.vbn_cascode)=0.65 v(xbias.top)=1.0 v(xbias.bottom)=0.6
+* preamp bias from a bench stand-in for the constant-gm reference: a current that goes as
+* absolute temperature over an rppd resistor, 10 uA an n1 unit and 5 uA a pb unit at 27 C
+bptat ptat 0 v='0.4*(temper+273.15)/300.15'
+xrptat ptat ptat_sense 0 rppd w=1u l=38.7u
+vptat ptat_sense 0 0
+fpre vdd vbn_pre_cgm vptat {10u/(0.4/10.05k)}
+xpre_unit vbn_pre_cgm vbn_pre_cgm 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.36p as=0.36p pd=4.36u ps=4.36u
+fbleed vbp_pre 0 vptat {5u/(0.4/10.05k)}
+xbleed_unit vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.36p as=0.36p pd=4.36u ps=4.36u
+
 xclock clk track bottom strobe dclk vdd 0 clock_generator
 xth vinp vinn hp hn track bottom vdd 0 track_hold
 
 * all 20 preamps load the hold capacitors; folder 0 takes five of them
-xpre_t_m8 hp hn t_m8 t72 ap_t_m8 an_t_m8 vbn_pre vdd 0 preamp
+xpre_t_m8 hp hn t_m8 t72 ap_t_m8 an_t_m8 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t_m8 ap_t_m8 0 cparasitic c=25f
 xcl_n_t_m8 an_t_m8 0 cparasitic c=25f
-xpre_t_m4 hp hn t_m4 t68 ap_t_m4 an_t_m4 vbn_pre vdd 0 preamp
+xpre_t_m4 hp hn t_m4 t68 ap_t_m4 an_t_m4 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t_m4 ap_t_m4 0 cparasitic c=25f
 xcl_n_t_m4 an_t_m4 0 cparasitic c=25f
-xpre_t0 hp hn t0 t64 ap_t0 an_t0 vbn_pre vdd 0 preamp
-xpre_t4 hp hn t4 t60 ap_t4 an_t4 vbn_pre vdd 0 preamp
+xpre_t0 hp hn t0 t64 ap_t0 an_t0 vbn_pre_cgm vbp_pre vdd 0 preamp
+xpre_t4 hp hn t4 t60 ap_t4 an_t4 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t4 ap_t4 0 cparasitic c=25f
 xcl_n_t4 an_t4 0 cparasitic c=25f
-xpre_t8 hp hn t8 t56 ap_t8 an_t8 vbn_pre vdd 0 preamp
+xpre_t8 hp hn t8 t56 ap_t8 an_t8 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t8 ap_t8 0 cparasitic c=25f
 xcl_n_t8 an_t8 0 cparasitic c=25f
-xpre_t12 hp hn t12 t52 ap_t12 an_t12 vbn_pre vdd 0 preamp
+xpre_t12 hp hn t12 t52 ap_t12 an_t12 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t12 ap_t12 0 cparasitic c=25f
 xcl_n_t12 an_t12 0 cparasitic c=25f
-xpre_t16 hp hn t16 t48 ap_t16 an_t16 vbn_pre vdd 0 preamp
-xpre_t20 hp hn t20 t44 ap_t20 an_t20 vbn_pre vdd 0 preamp
+xpre_t16 hp hn t16 t48 ap_t16 an_t16 vbn_pre_cgm vbp_pre vdd 0 preamp
+xpre_t20 hp hn t20 t44 ap_t20 an_t20 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t20 ap_t20 0 cparasitic c=25f
 xcl_n_t20 an_t20 0 cparasitic c=25f
-xpre_t24 hp hn t24 t40 ap_t24 an_t24 vbn_pre vdd 0 preamp
+xpre_t24 hp hn t24 t40 ap_t24 an_t24 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t24 ap_t24 0 cparasitic c=25f
 xcl_n_t24 an_t24 0 cparasitic c=25f
-xpre_t28 hp hn t28 t36 ap_t28 an_t28 vbn_pre vdd 0 preamp
+xpre_t28 hp hn t28 t36 ap_t28 an_t28 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t28 ap_t28 0 cparasitic c=25f
 xcl_n_t28 an_t28 0 cparasitic c=25f
-xpre_t32 hp hn t32 t32 ap_t32 an_t32 vbn_pre vdd 0 preamp
-xpre_t36 hp hn t36 t28 ap_t36 an_t36 vbn_pre vdd 0 preamp
+xpre_t32 hp hn t32 t32 ap_t32 an_t32 vbn_pre_cgm vbp_pre vdd 0 preamp
+xpre_t36 hp hn t36 t28 ap_t36 an_t36 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t36 ap_t36 0 cparasitic c=25f
 xcl_n_t36 an_t36 0 cparasitic c=25f
-xpre_t40 hp hn t40 t24 ap_t40 an_t40 vbn_pre vdd 0 preamp
+xpre_t40 hp hn t40 t24 ap_t40 an_t40 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t40 ap_t40 0 cparasitic c=25f
 xcl_n_t40 an_t40 0 cparasitic c=25f
-xpre_t44 hp hn t44 t20 ap_t44 an_t44 vbn_pre vdd 0 preamp
+xpre_t44 hp hn t44 t20 ap_t44 an_t44 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t44 ap_t44 0 cparasitic c=25f
 xcl_n_t44 an_t44 0 cparasitic c=25f
-xpre_t48 hp hn t48 t16 ap_t48 an_t48 vbn_pre vdd 0 preamp
-xpre_t52 hp hn t52 t12 ap_t52 an_t52 vbn_pre vdd 0 preamp
+xpre_t48 hp hn t48 t16 ap_t48 an_t48 vbn_pre_cgm vbp_pre vdd 0 preamp
+xpre_t52 hp hn t52 t12 ap_t52 an_t52 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t52 ap_t52 0 cparasitic c=25f
 xcl_n_t52 an_t52 0 cparasitic c=25f
-xpre_t56 hp hn t56 t8 ap_t56 an_t56 vbn_pre vdd 0 preamp
+xpre_t56 hp hn t56 t8 ap_t56 an_t56 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t56 ap_t56 0 cparasitic c=25f
 xcl_n_t56 an_t56 0 cparasitic c=25f
-xpre_t60 hp hn t60 t4 ap_t60 an_t60 vbn_pre vdd 0 preamp
+xpre_t60 hp hn t60 t4 ap_t60 an_t60 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t60 ap_t60 0 cparasitic c=25f
 xcl_n_t60 an_t60 0 cparasitic c=25f
-xpre_t64 hp hn t64 t0 ap_t64 an_t64 vbn_pre vdd 0 preamp
-xpre_t68 hp hn t68 t_m4 ap_t68 an_t68 vbn_pre vdd 0 preamp
+xpre_t64 hp hn t64 t0 ap_t64 an_t64 vbn_pre_cgm vbp_pre vdd 0 preamp
+xpre_t68 hp hn t68 t_m4 ap_t68 an_t68 vbn_pre_cgm vbp_pre vdd 0 preamp
 xcl_p_t68 ap_t68 0 cparasitic c=25f
 xcl_n_t68 an_t68 0 cparasitic c=25f
 
