@@ -1,4 +1,4 @@
-bias block: unit currents at trim codes 15, 31 and 0, ready, trim settling and supply current
+bias block: unit currents at trim codes 15, 31 and 0, constant-gm units, ready, trim settling and supply current
 
 * supply ramp from zero, references held
 vsupply vdd 0 pwl(0 0 100n {vdd})
@@ -16,9 +16,9 @@ rtrim2 trim_low trim2 50
 rtrim1 trim_low trim1 50
 rtrim0 trim_low trim0 50
 
-xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
-* converter loads, less the metered units below
+* converter loads, less the metered units below; vbp_pre assumes up to four pb units a preamp
 vtail_drain tail_drain 0 0.3
 xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=99 ad=1.44p as=1.44p pd=16.36u ps=16.36u
@@ -30,6 +30,8 @@ xcg_load cg_drain vbp_cg sum_drain rail sg13_lv_pmos w=8u l=0.13u m=8 ad=2.72p a
 vcmp_source cmp_source 0 0.45
 vcmp_drain cmp_drain 0 0.9
 xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=16u l=0.5u m=42 ad=5.44p as=5.44p pd=32.7u ps=32.7u
+vbleed_drain bleed_drain 0 pwl(0 0 100n {vdd-0.25})
+xbleed_load bleed_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u m=83 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * unit meters, each drain held at its own gate voltage as in the output diodes
 epre pre_force 0 vbn_pre 0 1
@@ -42,6 +44,9 @@ xtail_unit_low tail_unit_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u ad=0.18p as=0.1
 esum sum_force 0 vbp_sum 0 1
 vsum_meter sum_unit_drain sum_force 0
 xsum_unit sum_unit_drain vbp_sum rail rail sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u
+ebleed bleed_force 0 vbp_pre 0 1
+vbleed_meter bleed_unit_drain bleed_force 0
+xbleed_unit bleed_unit_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * iref from a copy of the master resistor held at its terminal voltages
 * the copy must keep the size of xresistor in cells/bias.spice
@@ -51,7 +56,7 @@ viref_meter iref_force iref_top 0
 xiref_copy iref_top iref_bottom 0 rppd w=1u l=38.7u
 
 .control
-save v(vdd) v(ready) v(vbp_cg) v(vbn_cmp) i(vsupply) i(vpre_meter) i(vtail_meter) i(vsum_meter) i(viref_meter)
+save v(vdd) v(ready) v(vbp_cg) v(vbn_cmp) v(vbn_pre) v(vbp_pre) i(vsupply) i(vpre_meter) i(vbleed_meter) i(vtail_meter) i(vsum_meter) i(viref_meter)
 tran 0.1n 2.6u 0 0.5n
 
 * sample indices
@@ -87,12 +92,15 @@ while time[k] < 2.55u
 end
 let code0 = k
 
-* unit currents against iref/4
+* unit currents against iref/4, and the constant-gm units in microamperes
 let quarter = i(viref_meter) / 4
-let pre_unit = i(vpre_meter) / quarter
+let pre_ua = 1e6 * i(vpre_meter)[code15]
+let bleed_ua = 1e6 * i(vbleed_meter)[code15]
+let pre_to_bleed = i(vpre_meter)[code15] / i(vbleed_meter)[code15]
+let vbn_pre_v = v(vbn_pre)[code15]
+let vbp_pre_v = v(vbp_pre)[code15]
 let tail_unit = i(vtail_meter) / quarter
 let sum_unit = i(vsum_meter) / quarter
-let pre_ratio = pre_unit[code15]
 let tail_k0 = tail_unit[code0]
 let tail_k15 = tail_unit[code15]
 let tail_k31 = tail_unit[code31]
@@ -141,7 +149,11 @@ while k > step
 end
 let sum_settle_ns = (time[k + 1] - 1.60003u) * 1e9
 
-echo "pre_ratio = $&pre_ratio"
+echo "pre_ua = $&pre_ua"
+echo "bleed_ua = $&bleed_ua"
+echo "pre_to_bleed = $&pre_to_bleed"
+echo "vbn_pre_v = $&vbn_pre_v"
+echo "vbp_pre_v = $&vbp_pre_v"
 echo "tail_k0 = $&tail_k0"
 echo "tail_k15 = $&tail_k15"
 echo "tail_k31 = $&tail_k31"

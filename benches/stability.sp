@@ -12,7 +12,7 @@ rtrim2 vdd trim2 50
 rtrim1 vdd trim1 50
 rtrim0 vdd trim0 50
 
-xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * converter loads
 vtail_drain tail_drain 0 0.3
@@ -26,6 +26,8 @@ xcg_load cg_drain vbp_cg sum_drain vdd sg13_lv_pmos w=8u l=0.13u m=8 ad=2.72p as
 vcmp_source cmp_source 0 0.45
 vcmp_drain cmp_drain 0 0.9
 xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=16u l=0.5u m=42 ad=5.44p as=5.44p pd=32.7u ps=32.7u
+vbleed_drain bleed_drain 0 {vdd-0.25}
+xbleed_load bleed_drain vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u m=84 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ac current injected on either side of each amplifier's kelvin line
 ibottom 0 xdut.bottom dc 0 ac 0
@@ -33,12 +35,21 @@ ibottom_sense 0 xdut.bottom_sense dc 0 ac 0
 itop 0 xdut.top dc 0 ac 0
 itop_sense 0 xdut.top_sense dc 0 ac 0
 
+* the constant-gm loop is broken at the link from its amplifier to the pmos gates, which carry a
+* miller cap, so both injections count: the link's resistance comes from a copy of it
+igm_out 0 xdut.gm_out dc 0 ac 0
+igm_gate 0 xdut.gm_gate dc 0 ac 0
+ilink 0 link dc 0 ac 0
+xlink_copy link 0 0 rppd w=2u l=0.5u
+
 * guesses near the running state; without them the operating point falls back to a transient one
 .nodeset v(xdut.sense)=0 v(xdut.senseb)={vdd} v(xdut.vbn_master)=0.3 v(xdut.vbn_cascode)=0.65 v(xdut.top)=1.0 v(xdut.bottom)=0.6
 + v(xdut.top_gate)={vdd-0.39} v(xdut.vbp_master)={vdd-0.5} v(xdut.ready_compare)={vdd} v(xdut.readyb)=0 v(ready)={vdd}
 + v(xdut.bottom_plus)={vdd-0.45} v(xdut.bottom_minus)={vdd-0.45} v(xdut.top_plus)={vdd-0.45} v(xdut.top_minus)={vdd-0.45}
 + v(xdut.bottom_tail)=0.28 v(xdut.top_tail)=0.55 v(xdut.replica)=0.63 v(vbn_pre)=0.4 v(vbn_tail)=0.4
 + v(vbp_sum)={vdd-0.53} v(vbp_cg)=0.33 v(vbn_cmp)=1.03
++ v(xdut.gm_gate)={vdd-0.5} v(xdut.gm_out)={vdd-0.5} v(xdut.gm_diode)=0.26 v(xdut.gm_drain)=0.26
++ v(xdut.gm_hold)={vdd} v(xdut.gm_kick)=0 v(xdut.gm_ok)={vdd} v(vbp_pre)={vdd-0.55}
 
 .control
 op
@@ -46,6 +57,9 @@ let span_offset_pct = 100 * (v(xdut.top) - v(xdut.bottom) - v(t64) + v(t0)) / (v
 let started = 0
 if v(xdut.sense) < v(vdd) / 2
   let started = 1
+end
+if v(xdut.gm_hold) < v(vdd) / 2
+  let started = 0
 end
 echo "span_offset_pct = $&span_offset_pct"
 echo "started = $&started"
@@ -60,6 +74,13 @@ alter itop acmag=1
 ac dec 40 1k 10g
 alter itop acmag=0
 alter itop_sense acmag=1
+ac dec 40 1k 10g
+alter itop_sense acmag=0
+alter igm_out acmag=1
+alter ilink acmag=1
+ac dec 40 1k 10g
+alter igm_out acmag=0
+alter igm_gate acmag=1
 ac dec 40 1k 10g
 
 * the amplifier gate draws no current, so the two injections differ by a series voltage
@@ -92,20 +113,37 @@ let top_unity_mhz = 1e-6 * exp(ln(frequency[k]) + fraction * (ln(frequency[k + 1
 let top_margin_deg = phase[k] + fraction * (phase[k + 1] - phase[k])
 let top_gain_db = mag[0]
 
-let phase_margin_deg = bottom_margin_deg
-let unity_gain_mhz = bottom_unity_mhz
-if top_margin_deg < bottom_margin_deg
-  let phase_margin_deg = top_margin_deg
-  let unity_gain_mhz = top_unity_mhz
+* constant-gm loop by double injection: the difference of the two runs is a series voltage of one
+* link resistance, and the first run alone is a current injection at the amplifier's output
+let link = real(ac5.v(link)[0])
+let out_voltage = ac6.v(xdut.gm_out) - ac5.v(xdut.gm_out)
+let voltage_gain = -out_voltage / (out_voltage + link)
+let forward = (ac5.v(xdut.gm_out) - ac5.v(xdut.gm_gate)) / link
+let current_gain = (1 - forward) / forward
+let gain_gm = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+let mag = db(gain_gm)
+let phase = 180 + cph(gain_gm) * 180 / pi
+let k = 0
+while mag[k + 1] > 0
+  let k = k + 1
 end
+let fraction = mag[k] / (mag[k] - mag[k + 1])
+let gm_unity_mhz = 1e-6 * exp(ln(frequency[k]) + fraction * (ln(frequency[k + 1]) - ln(frequency[k])))
+let gm_margin_deg = phase[k] + fraction * (phase[k + 1] - phase[k])
+let gm_gain_db = mag[0]
 
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_gain_mhz = $&unity_gain_mhz"
+* one phase_margin_deg a loop: bottom, top, constant-gm
+echo "phase_margin_deg = $&bottom_margin_deg"
+echo "phase_margin_deg = $&top_margin_deg"
+echo "phase_margin_deg = $&gm_margin_deg"
 echo "bottom_margin_deg = $&bottom_margin_deg"
 echo "bottom_unity_mhz = $&bottom_unity_mhz"
 echo "bottom_gain_db = $&bottom_gain_db"
 echo "top_margin_deg = $&top_margin_deg"
 echo "top_unity_mhz = $&top_unity_mhz"
 echo "top_gain_db = $&top_gain_db"
+echo "gm_margin_deg = $&gm_margin_deg"
+echo "gm_unity_mhz = $&gm_unity_mhz"
+echo "gm_gain_db = $&gm_gain_db"
 .endc
 .end

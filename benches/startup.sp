@@ -15,11 +15,11 @@ rtrim2 trim_high trim2 50
 rtrim1 trim_high trim1 50
 rtrim0 trim_high trim0 50
 
-xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * converter loads
 vtail_drain tail_drain 0 pwl(0 0 100n 0.3)
-xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=168 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=100 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=100 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 vsum_drain sum_drain 0 pwl(0 0 100n {vdd-0.2})
@@ -29,9 +29,19 @@ xcg_load cg_drain vbp_cg sum_drain rail sg13_lv_pmos w=8u l=0.13u m=8 ad=2.72p a
 vcmp_source cmp_source 0 pwl(0 0 100n 0.45)
 vcmp_drain cmp_drain 0 pwl(0 0 100n 0.9)
 xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=16u l=0.5u m=42 ad=5.44p as=5.44p pd=32.7u ps=32.7u
+vbleed_drain bleed_drain 0 pwl(0 0 100n {vdd-0.25})
+xbleed_load bleed_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u m=83 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* constant-gm meters, each drain held at its own gate voltage
+epre pre_force 0 vbn_pre 0 1
+vpre_meter pre_force pre_drain 0
+xpre_unit pre_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+ebleed bleed_force 0 vbp_pre 0 1
+vbleed_meter bleed_unit_drain bleed_force 0
+xbleed_unit bleed_unit_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .control
-save v(vdd) v(t0) v(t64) v(xdut.top) v(xdut.bottom)
+save v(vdd) v(t0) v(t64) v(xdut.top) v(xdut.bottom) v(ready) v(xdut.gm_hold) i(vpre_meter) i(vbleed_meter)
 tran 0.2n 2u 0 1n
 
 * supply at 90 %
@@ -63,7 +73,53 @@ else
   end
 end
 let span_offset_pct = 100 * (v(xdut.top)[last] - v(xdut.bottom)[last] - span[last]) / span[last]
-echo "start_ns = $&start_ns"
+let master_start_ns = start_ns
+
+* constant-gm reference: last sample with the n1 unit outside 2 % of its final current; the
+* reference counts as dead if its hold node is low or the unit carries less than half of 10 uA
+let pre = i(vpre_meter)
+let final = pre[last]
+let gm_start_ns = 1e5
+if (v(xdut.gm_hold)[last] > v(vdd)[last] / 2) & (final > 5e-6)
+  let error = abs(pre - final) - 0.02 * final
+  let k = last
+  while k >= 0
+    if error[k] > 0
+      break
+    end
+    let k = k - 1
+  end
+  let gm_start_ns = (time[k + 1] - supplied) * 1e9
+  if gm_start_ns < 0
+    let gm_start_ns = 0
+  end
+end
+let pre_unit_ua = 1e6 * final
+
+* ready, and how far each constant-gm output still is from its final current when it rises
+let ready_ns = 1e5
+let pre_at_ready_pct = 100
+let bleed_at_ready_pct = 100
+let k = 0
+while k <= last
+  if (v(ready)[k] > v(vdd)[last] / 2) & (time[k] > supplied)
+    let ready_ns = (time[k] - supplied) * 1e9
+    let pre_at_ready_pct = 100 * (pre[k] - final) / final
+    let bleed_at_ready_pct = 100 * (i(vbleed_meter)[k] - i(vbleed_meter)[last]) / i(vbleed_meter)[last]
+    break
+  end
+  let k = k + 1
+end
+
+* one start_ns a reference: master, constant-gm
+echo "start_ns = $&master_start_ns"
+echo "start_ns = $&gm_start_ns"
+echo "master_start_ns = $&master_start_ns"
+echo "gm_start_ns = $&gm_start_ns"
 echo "span_offset_pct = $&span_offset_pct"
+echo "pre_unit_ua = $&pre_unit_ua"
+echo "ready_ns = $&ready_ns"
+echo "pre_at_ready_pct = $&pre_at_ready_pct"
+echo "bleed_at_ready_pct = $&bleed_at_ready_pct"
 .endc
 .end

@@ -10,7 +10,7 @@ from bilfold.measure import RecordError
 
 TAPS = [f"t_m{-n}" if n < 0 else f"t{n}" for n in range(-8, 73, 4)]
 LADDER = "xladder vrt vrb " + " ".join(TAPS) + " vdd 0 reference_ladder"
-BIAS = "xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias"
+BIAS = "xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias"
 
 
 # the supply and references rise over 100 ns and the bias starts by itself; sweeps begin
@@ -28,7 +28,8 @@ def bias_nodeset(instance="xbias"):
     """Starting guesses near the running bias: its start-up latch and loops have a second,
     dead, operating point that the solver can otherwise settle in."""
     nodes = {"sense": "0", "senseb": "{vdd}", "vbn_master": "0.3", "vbn_cascode": "0.65",
-             "top": "1.0", "bottom": "0.6"}
+             "top": "1.0", "bottom": "0.6", "gm_gate": "{vdd-0.5}", "gm_out": "{vdd-0.5}",
+             "gm_diode": "0.26", "gm_drain": "0.26", "gm_hold": "{vdd}", "gm_kick": "0"}
     return ".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in nodes.items())
 
 

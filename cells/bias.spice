@@ -1,4 +1,4 @@
-.subckt bias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd vss
+.subckt bias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd vss
 
 * master resistor
 xresistor top bottom vss rppd w=1u l=38.7u $ 10 kohm gives 40 uA from the 0.4 V span
@@ -42,12 +42,62 @@ xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=16u l=1u ng=16 ad=2.89
 xpmos_feed_cascode vbp_master vbn_cascode pmos_cascode vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ holds the feed drain at the master diode voltage
 xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ sixteen pmos units of iref/62, long against drain bias
 
+* constant-gm reference
+* the amplifier holds both pmos drains at one voltage, so the two branches carry equal currents at any supply
+xgm_left gm_diode gm_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u $ four fingers of the pb shape, 10 uA
+xgm_right gm_drain gm_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u $ matched
+xgm_unit gm_diode gm_diode vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=4.08p as=4.08p pd=25.02u ps=25.02u $ within twice the preamp inputs' current density
+xgm_wide gm_drain gm_diode gm_source vss sg13_lv_nmos w=128u l=0.5u ng=16 ad=23.1p as=23.1p pd=141.8u ps=141.8u $ eight units, ln 8 sets gm r
+xgm_resistor gm_source vss vss rppd w=1u l=25u $ preamp load kind, 10 uA at typical
+
+* level shift into the amplifier
+xgm_diode_feed gm_diode_shift gm_gate vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger, 2.5 uA
+xgm_drain_feed gm_drain_shift gm_gate vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
+xgm_diode_follower vss gm_diode gm_diode_shift gm_diode_shift sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ own well, lifts 0.25 v to the nmos pair's range
+xgm_drain_follower vss gm_drain gm_drain_shift gm_drain_shift sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matched
+
+* amplifier
+* the pair is degenerated so that it carries 10 uA for slewing at the crossover of a 2.5 uA pair, and its tails
+* come from the master: self-biased tails starved while the miller cap pulled gm_drain up with the supply ramp
+xgm_amp_plus_tail gm_amp_plus_source vbn_master vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ eight master units, 5 uA
+xgm_amp_minus_tail gm_amp_minus_source vbn_master vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ matched
+xgm_amp_plus gm_amp_mirror gm_drain_shift gm_amp_plus_source vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ weak inversion
+xgm_amp_minus gm_out gm_diode_shift gm_amp_minus_source vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matched
+xgm_amp_degeneration gm_amp_plus_source gm_amp_minus_source vss rppd w=1u l=165u $ 43 kohm
+xgm_amp_diode gm_amp_mirror gm_amp_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb at 5 uA
+xgm_amp_load gm_out gm_amp_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
+* the stability bench injects on either side of this link
+xgm_line gm_out gm_gate vss rppd w=2u l=0.5u $ about 100 ohm
+* the miller cap sits on the gate side of the link, so that the break opens every loop
+xgm_comp gm_drain gm_zero cap_cmim w=26u l=26u $ 1 pf, crossover 2.6 to 4.8 mhz over the corners
+xgm_zero gm_zero gm_gate vss rppd w=1u l=60u $ 15 kohm puts the zero in the left half plane
+
+* constant-gm start-up and hold
+* a copy of the reference current works against two master units, and while the reference is dead also against
+* the leak; the leak drops out once the copy wins, which gives the hold node its hysteresis
+xgm_sense_feed gm_hold gm_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.02p as=1.02p pd=7.02u ps=7.02u $ two fingers, 5 uA
+xgm_sense_master gm_hold vbn_master vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two master units, 1.3 uA
+xgm_sense_leak gm_hold gm_kick vss vss sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 1 uA, holds the node low before the master runs
+xgm_kick_inv_n gm_kick gm_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xgm_kick_inv_p gm_kick gm_hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+xgm_ok_inv_n gm_ok gm_kick vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xgm_ok_inv_p gm_ok gm_kick vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+* the kick feeds the unit diode, so the amplifier itself pulls the pmos gates down and never has to slew back
+xgm_kick gm_diode gm_hold vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak, off once the copy wins
+
 * vbn_pre
-xpre_feed vbn_pre vbp_master vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ iref
-xpre_diode1 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ n1 at iref/4
+xpre_feed vbn_pre gm_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=5.78p as=5.78p pd=39.78u ps=39.78u $ four reference branches, 40 uA
+xpre_diode1 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ n1 at 10 uA
 xpre_diode2 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ n1
 xpre_diode3 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ n1
 xpre_diode4 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ n1
+
+* vbp_pre
+* the sink's cascode takes its gate from the level shift, which puts the sink drain near gm_diode
+xbleed_sink bleed_mid gm_diode vss vss sg13_lv_nmos w=15.5u l=0.5u ng=2 ad=3.95p as=3.95p pd=24.27u ps=24.27u $ unit side less 3 %, for the drain shift under the cascode
+xbleed_cascode vbp_pre gm_diode_shift bleed_mid vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ vgs matched to the follower's lift
+xbleed_diode1 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb at 5 uA
+xbleed_diode2 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
 
 * vbp_cg replica
 xcg_resistor vdd cg_source vss rppd w=1u l=28.7u $ 0.75 of the master resistor with its heads, 0.3 V keeps the summing sources saturated
@@ -177,7 +227,9 @@ xready_tail ready_tail vbn_master vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.85p a
 xready_nand_p1 readyb ready_compare vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_p2 readyb senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_n1 readyb ready_compare ready_stack vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
-xready_nand_n2 ready_stack senseb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_p3 readyb gm_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n2 ready_stack senseb ready_stack_low vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n3 ready_stack_low gm_ok vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_inv_n ready readyb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the synchroniser input
 xready_inv_p ready readyb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the synchroniser input
 
@@ -188,4 +240,5 @@ xwire_master vbn_master vss cparasitic c=20f
 xwire_pmos vbp_master vss cparasitic c=20f
 xwire_cascode vbn_cascode vss cparasitic c=10f
 xwire_dac dac_cascode vss cparasitic c=10f
+xwire_gm gm_gate vss cparasitic c=20f
 .ends bias
