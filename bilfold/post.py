@@ -1,7 +1,6 @@
-"""Figures of the whole-converter and folder decks, printed as 'name = value' for signoff."""
+"""Figures of the whole-converter decks."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -126,44 +125,3 @@ def settle_time(time, current, final, tolerance, start, stop):
     if len(outside) == 0:
         return 0.0
     return float(time[window][outside[-1]] - start)
-
-
-def folder_settle(run_dir):
-    names = ["time"] + [f"i(vsense_{o}{s})" for o in FOLDER_OUTPUTS for s in "pn"]
-    final = measure.read_wrdata(Path(run_dir) / "settle_final.txt", names + ["v(ready)"])
-    shifted = measure.read_wrdata(Path(run_dir) / "settle_slope.txt", names)
-    if final["v(ready)"][final["time"] >= HOLD_EDGE - 2e-9].min() < supply() / 2:
-        raise measure.RecordError("the bias is not ready during the step, so the folder is not biased")
-    figures = {}
-    worst = 0.0
-    for output in FOLDER_OUTPUTS:
-        def difference(columns):
-            return columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
-        level = float(np.interp(FINAL_AT, final["time"], difference(final)))
-        slope = float(np.interp(FINAL_AT, shifted["time"], difference(shifted))) - level
-        if abs(slope) < 1e-9:
-            raise measure.RecordError(f"{output} does not move with the input")
-        settle = settle_time(final["time"], difference(final), level, 0.25 * abs(slope), HOLD_EDGE, HOLD_END)
-        worst = max(worst, settle)
-        figures[f"{output}_slope_ua_per_lsb"] = slope * 1e6
-    figures["settle_ns"] = worst * 1e9
-    return figures, []
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] != "folder_settle":
-        print("usage: python3 -m bilfold.post folder_settle", file=sys.stderr)
-        return 2
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, _ = folder_settle(run_dir)
-    except measure.RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -35,7 +35,7 @@ def sweep_deck(corner):
         *[trim_source(bit) for bit in range(5)],
         spice.LADDER,
         spice.BIAS,
-        "xreplica t40 t24 t32 vbn_pre vbn_tail mirror_p mirror_n vdd 0 replica",
+        "xreplica t40 t24 t32 vbn_pre vbp_pre vbn_tail mirror_p mirror_n vdd 0 replica",
         "vsink_p comparator_p mirror_p 0",
         "vsink_n comparator_n mirror_n 0",
         "vstrobe strobe 0 0",

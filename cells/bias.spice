@@ -143,40 +143,44 @@ xdac_cap dac_cascode vss cap_cmim w=18u l=18u $ 0.5 pF holds the bias while drai
 
 * vbp_sum dac
 * unused bits are steered into a dump diode rather than cut off, so no unit drain ever collapses
-xsum_diode1 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1 at f(k) iref/4, six of them settle 150 p1 gates within 20 ns
+xsum_diode1 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1 at f(k) iref/4, twelve of them for the 296 p1 gates of the folders and coarse pairs
 xsum_diode2 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode3 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode4 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode5 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode6 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
-xsum_dump_diode sum_dump sum_dump vdd vdd sg13_lv_pmos w=48u l=1u ng=6 ad=4.76p as=4.76p pd=30.38u ps=30.38u $ six p1, keeps a steered drain near vbp_sum
-xsum_base sum_source vbn_master vss vss sg13_lv_nmos w=46u l=1u ng=46 ad=7.99p as=7.99p pd=62.98u ps=62.98u $ 46 units
-xsum_base_cascode vbp_sum dac_cascode sum_source vss sg13_lv_nmos w=46u l=0.5u ng=46 ad=7.99p as=7.99p pd=62.98u ps=62.98u $ cascode units
-xsum_half half_source vbn_master vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half unit, the base is 46.5 units for 0.75 iref
-xsum_half_cascode vbp_sum dac_cascode half_source vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half cascode unit
-xsum_unit0 sum_source0 vbn_master vss vss sg13_lv_nmos w=3u l=1u ng=3 ad=0.68p as=0.68p pd=5.36u ps=5.36u $ 3 units, bit 0
-xsum_cascode0 sum_drain0 dac_cascode sum_source0 vss sg13_lv_nmos w=3u l=0.5u ng=3 ad=0.68p as=0.68p pd=5.36u ps=5.36u $ cascode units
-xsum_on0 vbp_sum trim0_buf sum_drain0 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ longer channel for a low threshold, its source sits near 0.5 V
-xsum_off0 sum_dump trim0b sum_drain0 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xsum_unit1 sum_source1 vbn_master vss vss sg13_lv_nmos w=6u l=1u ng=6 ad=1.19p as=1.19p pd=9.38u ps=9.38u $ 6 units, bit 1
-xsum_cascode1 sum_drain1 dac_cascode sum_source1 vss sg13_lv_nmos w=6u l=0.5u ng=6 ad=1.19p as=1.19p pd=9.38u ps=9.38u $ cascode units
-xsum_on1 vbp_sum trim1_buf sum_drain1 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as bit 0
-xsum_off1 sum_dump trim1b sum_drain1 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xsum_unit2 sum_source2 vbn_master vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.21p as=2.21p pd=17.42u ps=17.42u $ 12 units, bit 2
-xsum_cascode2 sum_drain2 dac_cascode sum_source2 vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.21p as=2.21p pd=17.42u ps=17.42u $ cascode units
-xsum_on2 vbp_sum trim2_buf sum_drain2 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as bit 0
-xsum_off2 sum_dump trim2b sum_drain2 vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xsum_unit3 sum_source3 vbn_master vss vss sg13_lv_nmos w=24u l=1u ng=24 ad=4.25p as=4.25p pd=33.5u ps=33.5u $ 24 units, bit 3
-xsum_cascode3 sum_drain3 dac_cascode sum_source3 vss sg13_lv_nmos w=24u l=0.5u ng=24 ad=4.25p as=4.25p pd=33.5u ps=33.5u $ cascode units
-xsum_on3 vbp_sum trim3_buf sum_drain3 vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ sized with the bit current
-xsum_off3 sum_dump trim3b sum_drain3 vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matched
-xsum_unit4 sum_source4 vbn_master vss vss sg13_lv_nmos w=48u l=1u ng=48 ad=8.33p as=8.33p pd=65.66u ps=65.66u $ 48 units, bit 4
-xsum_cascode4 sum_drain4 dac_cascode sum_source4 vss sg13_lv_nmos w=48u l=0.5u ng=48 ad=8.33p as=8.33p pd=65.66u ps=65.66u $ cascode units
-xsum_on4 vbp_sum trim4_buf sum_drain4 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ sized with the bit current
-xsum_off4 sum_dump trim4b sum_drain4 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matched
+xsum_diode7 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_diode8 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_diode9 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_diode10 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_diode11 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_diode12 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
+xsum_dump_diode sum_dump sum_dump vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ad=9.52p as=9.52p pd=60.76u ps=60.76u $ twelve p1, keeps a steered drain near vbp_sum
+xsum_base sum_source vbn_master vss vss sg13_lv_nmos w=93u l=1u ng=93 ad=16.15p as=16.15p pd=127.3u ps=127.3u $ 93 units, 0.75 of the doubled dac current
+xsum_base_cascode vbp_sum dac_cascode sum_source vss sg13_lv_nmos w=93u l=0.5u ng=93 ad=16.15p as=16.15p pd=127.3u ps=127.3u $ cascode units
+xsum_unit0 sum_source0 vbn_master vss vss sg13_lv_nmos w=6u l=1u ng=6 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ 6 units, bit 0
+xsum_cascode0 sum_drain0 dac_cascode sum_source0 vss sg13_lv_nmos w=6u l=0.5u ng=6 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ cascode units
+xsum_on0 vbp_sum trim0_buf sum_drain0 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ longer channel for a low threshold, its source sits near 0.5 V
+xsum_off0 sum_dump trim0b sum_drain0 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xsum_unit1 sum_source1 vbn_master vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.38p as=2.38p pd=18.76u ps=18.76u $ 12 units, bit 1
+xsum_cascode1 sum_drain1 dac_cascode sum_source1 vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.38p as=2.38p pd=18.76u ps=18.76u $ cascode units
+xsum_on1 vbp_sum trim1_buf sum_drain1 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ as bit 0
+xsum_off1 sum_dump trim1b sum_drain1 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xsum_unit2 sum_source2 vbn_master vss vss sg13_lv_nmos w=24u l=1u ng=24 ad=4.42p as=4.42p pd=34.84u ps=34.84u $ 24 units, bit 2
+xsum_cascode2 sum_drain2 dac_cascode sum_source2 vss sg13_lv_nmos w=24u l=0.5u ng=24 ad=4.42p as=4.42p pd=34.84u ps=34.84u $ cascode units
+xsum_on2 vbp_sum trim2_buf sum_drain2 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ as bit 0
+xsum_off2 sum_dump trim2b sum_drain2 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xsum_unit3 sum_source3 vbn_master vss vss sg13_lv_nmos w=48u l=1u ng=48 ad=8.5p as=8.5p pd=67u ps=67u $ 48 units, bit 3
+xsum_cascode3 sum_drain3 dac_cascode sum_source3 vss sg13_lv_nmos w=48u l=0.5u ng=48 ad=8.5p as=8.5p pd=67u ps=67u $ cascode units
+xsum_on3 vbp_sum trim3_buf sum_drain3 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=13.36u ps=13.36u $ sized with the bit current
+xsum_off3 sum_dump trim3b sum_drain3 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=13.36u ps=13.36u $ matched
+xsum_unit4 sum_source4 vbn_master vss vss sg13_lv_nmos w=96u l=1u ng=96 ad=16.66p as=16.66p pd=131.32u ps=131.32u $ 96 units, bit 4
+xsum_cascode4 sum_drain4 dac_cascode sum_source4 vss sg13_lv_nmos w=96u l=0.5u ng=96 ad=16.66p as=16.66p pd=131.32u ps=131.32u $ cascode units
+xsum_on4 vbp_sum trim4_buf sum_drain4 vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=25.36u ps=25.36u $ sized with the bit current
+xsum_off4 sum_dump trim4b sum_drain4 vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=25.36u ps=25.36u $ matched
 
 * vbn_tail dac
-xtail_diode1 vbn_tail vbn_tail tail_mid1 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt at f(k) iref/4, a self-cascode like the folder tails
+xtail_diode1 vbn_tail vbn_tail tail_mid1 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt at f(k) iref/4, a self-cascode like the folder tails; eight for the 226 nt gates
 xtail_diode1_low tail_mid1 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtail_diode2 vbn_tail vbn_tail tail_mid2 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
 xtail_diode2_low tail_mid2 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -184,24 +188,32 @@ xtail_diode3 vbn_tail vbn_tail tail_mid3 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p a
 xtail_diode3_low tail_mid3 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtail_diode4 vbn_tail vbn_tail tail_mid4 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
 xtail_diode4_low tail_mid4 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-xtail_dump_diode tail_dump tail_dump tail_dump_mid vss sg13_lv_nmos w=32u l=0.3u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u $ four nt, keeps a steered drain near vbn_tail
-xtail_dump_low tail_dump_mid tail_dump vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.72p as=0.72p pd=8.36u ps=8.36u
-xtail_base vbn_tail vbp_master vdd vdd sg13_lv_pmos w=31u l=2u ng=31 ad=5.44p as=5.44p pd=42.88u ps=42.88u $ 31 pmos units, half of iref
-xtail_unit0 tail_drain0 vbp_master vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ 2 pmos units, bit 0
-xtail_on0 vbn_tail trim0b tail_drain0 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum switch
-xtail_off0 tail_dump trim0_buf tail_drain0 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xtail_unit1 tail_drain1 vbp_master vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.85p as=0.85p pd=6.7u ps=6.7u $ 4 pmos units, bit 1
-xtail_on1 vbn_tail trim1b tail_drain1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum switch
-xtail_off1 tail_dump trim1_buf tail_drain1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xtail_unit2 tail_drain2 vbp_master vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ 8 pmos units, bit 2
-xtail_on2 vbn_tail trim2b tail_drain2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum switch
-xtail_off2 tail_dump trim2_buf tail_drain2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched
-xtail_unit3 tail_drain3 vbp_master vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ 16 pmos units, bit 3
-xtail_on3 vbn_tail trim3b tail_drain3 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sized with the bit current
-xtail_off3 tail_dump trim3_buf tail_drain3 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
-xtail_unit4 tail_drain4 vbp_master vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=5.61p as=5.61p pd=44.22u ps=44.22u $ 32 pmos units, bit 4
-xtail_on4 vbn_tail trim4b tail_drain4 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ sized with the bit current
-xtail_off4 tail_dump trim4_buf tail_drain4 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matched
+xtail_diode5 vbn_tail vbn_tail tail_mid5 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
+xtail_diode5_low tail_mid5 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_diode6 vbn_tail vbn_tail tail_mid6 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
+xtail_diode6_low tail_mid6 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_diode7 vbn_tail vbn_tail tail_mid7 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
+xtail_diode7_low tail_mid7 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_diode8 vbn_tail vbn_tail tail_mid8 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
+xtail_diode8_low tail_mid8 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_dump_diode tail_dump tail_dump tail_dump_mid vss sg13_lv_nmos w=64u l=0.3u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u $ eight nt, keeps a steered drain near vbn_tail
+xtail_dump_low tail_dump_mid tail_dump vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.44p as=1.44p pd=16.72u ps=16.72u
+xtail_base vbn_tail vbp_master vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.88p as=10.88p pd=85.76u ps=85.76u $ 62 pmos units, iref
+xtail_unit0 tail_drain0 vbp_master vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=1.02p as=1.02p pd=8.04u ps=8.04u $ 4 pmos units, bit 0
+xtail_on0 vbn_tail trim0b tail_drain0 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
+xtail_off0 tail_dump trim0_buf tail_drain0 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xtail_unit1 tail_drain1 vbp_master vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ 8 pmos units, bit 1
+xtail_on1 vbn_tail trim1b tail_drain1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
+xtail_off1 tail_dump trim1_buf tail_drain1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xtail_unit2 tail_drain2 vbp_master vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=3.06p as=3.06p pd=24.12u ps=24.12u $ 16 pmos units, bit 2
+xtail_on2 vbn_tail trim2b tail_drain2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
+xtail_off2 tail_dump trim2_buf tail_drain2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
+xtail_unit3 tail_drain3 vbp_master vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=5.78p as=5.78p pd=45.56u ps=45.56u $ 32 pmos units, bit 3
+xtail_on3 vbn_tail trim3b tail_drain3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=9.36u ps=9.36u $ sized with the bit current
+xtail_off3 tail_dump trim3_buf tail_drain3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=9.36u ps=9.36u $ matched
+xtail_unit4 tail_drain4 vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.22p as=11.22p pd=88.44u ps=88.44u $ 64 pmos units, bit 4
+xtail_on4 vbn_tail trim4b tail_drain4 vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.36u ps=17.36u $ sized with the bit current
+xtail_off4 tail_dump trim4_buf tail_drain4 vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.36u ps=17.36u $ matched
 
 * start-up
 * the cap sets the latch while vdd ramps, and the kicks then give every amplifier a tail current;
