@@ -1,8 +1,10 @@
 comparator offset, decision time, kickback, input resistance and supply current
 
-.param common=40u
+.param common=100u
 .param half=2.5u
 .param period=5n
+.param phase=1
+.param center=0
 
 * supply, with the comparator's own feed measured apart
 vsupply vdd 0 {vdd}
@@ -17,39 +19,36 @@ xreplica3 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68
 xreplica4 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input currents
-* they change 1 ns after a strobe edge, while the latch holds its decision. edges 0 to 3
-* alternate +5 and -5 uA, edges 4 to 6 hold +5 uA, edges 7 to 26 ramp up in 0.2 uA steps
-* from -1.9 uA and edges 27 to 46 ramp back down from +1.9 uA
-ifeedp vdd gp pwl(0 {common+half}
-+ 3.5n {common+half} 3.6n {common-half} 8.5n {common-half} 8.6n {common+half}
-+ 13.5n {common+half} 13.6n {common-half} 18.5n {common-half} 18.6n {common+half}
-+ 33.5n {common+half} 33.6n {common-1.03u} 133.5n {common+0.97u}
-+ 133.6n {common+1.03u} 233.5n {common-0.97u})
-ifeedn vdd gn pwl(0 {common-half}
-+ 3.5n {common-half} 3.6n {common+half} 8.5n {common+half} 8.6n {common-half}
-+ 13.5n {common-half} 13.6n {common+half} 18.5n {common+half} 18.6n {common-half}
-+ 33.5n {common-half} 33.6n {common+1.03u} 133.5n {common-0.97u}
-+ 133.6n {common-1.03u} 233.5n {common+0.97u})
+* Ideal sinks, so that the offset comes from the comparator's own devices. Each floating
+* source moves half of the difference d = I(inp) - I(inn) from one input to the other, and only
+* the one of the current phase is on (alterparam and reset between the three transients).
+* The difference changes 1 ns after a strobe edge, or ramps so that it is on a 0.1 or 1 uA
+* grid at the strobe edges.
+isinkp mp 0 {common}
+isinkn mn 0 {common}
 
-* input mirrors, four NM units a side
-xdiodep1 gp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdiodep2 gp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdiodep3 gp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdiodep4 gp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorp1 mp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorp2 mp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorp3 mp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorp4 mp gp 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdioden1 gn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdioden2 gn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdioden3 gn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdioden4 gn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorn1 mn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorn2 mn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorn3 mn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmirrorn4 mn gn 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xwirep mp 0 cparasitic c=5f
-xwiren mn 0 cparasitic c=5f
+* phase 1: edges 0 to 3 alternate +5 and -5 uA, edges 4 to 6 hold +5 uA, edges 7 to 14
+* lead by 0.3 to 1.7 uA
+ifirst mp mn pwl(0 {(phase==1)*half}
++ 3.5n {(phase==1)*half} 3.6n {-(phase==1)*half} 8.5n {-(phase==1)*half} 8.6n {(phase==1)*half}
++ 13.5n {(phase==1)*half} 13.6n {-(phase==1)*half} 18.5n {-(phase==1)*half} 18.6n {(phase==1)*half}
++ 33.5n {(phase==1)*half} 33.6n {(phase==1)*0.15u} 37.5n {(phase==1)*0.15u}
++ 72.5n {(phase==1)*0.85u})
+
+* phase 2: edges 0 and 1 at -12 and -11 uA, then a coarse ramp from -10 to +10 uA in 1 uA steps
+isecond mp mn pwl(0 {-(phase==2)*6u} 3.5n {-(phase==2)*6u} 3.6n {-(phase==2)*5.5u}
++ 8.5n {-(phase==2)*5.5u} 12.5n {-(phase==2)*5u} 112.5n {(phase==2)*5u})
+
+* phase 3: around the coarse threshold, edge 0 at -3 uA and edge 1 one step below the ramp,
+* then up in 0.1 uA steps over edges 2 to 25 and down over edges 26 to 48
+ithird mp mn pwl(0 {(phase==3)*(center-3u)/2} 3.5n {(phase==3)*(center-3u)/2}
++ 3.6n {(phase==3)*(center-1.25u)/2} 8.5n {(phase==3)*(center-1.25u)/2}
++ 12.5n {(phase==3)*(center-1.15u)/2} 127.5n {(phase==3)*(center+1.15u)/2}
++ 132.5n {(phase==3)*(center+1.05u)/2} 242.5n {(phase==3)*(center-1.15u)/2})
+
+* the mirror outputs and the wire
+cinp mp 0 100f
+cinn mn 0 100f
 
 * port current sensors and the input resistance probe
 vsensep inp mp 0
@@ -68,7 +67,7 @@ cbridgen outb 0 10f
 
 .control
 save v(vdd) v(inp) v(inn) v(strobe) v(out) i(vown) i(vsensep) i(vsensen)
-tran 10p 234n
+tran 10p 77.5n
 
 let strobe_ratio = v(strobe) / v(vdd)
 let out_ratio = v(out) / v(vdd)
@@ -89,8 +88,8 @@ echo "decision_ns = $&decision"
 * a latch whose two sides both pull down during regeneration shows a glitch here
 meas tran held_min min out_ratio from=24n to=37.4n
 echo "held_out_min = $&held_min"
-* the same at edges 18 to 25, where inp leads by only 0.3 to 1.7 uA
-meas tran held_small_min min out_ratio from=93.5n to=132.4n
+* the same at edges 7 to 14, where inp leads by only 0.3 to 1.7 uA
+meas tran held_small_min min out_ratio from=36.5n to=77.4n
 echo "held_small_out_min = $&held_small_min"
 
 * sense, 1 when +5 uA reads high and -5 uA reads low
@@ -111,20 +110,6 @@ let kick_p = max(top_p - before_p, before_p - bottom_p)
 let kick_n = max(top_n - before_n, before_n - bottom_n)
 let kickback = max(kick_p, kick_n) * 1e3
 echo "kickback_mv = $&kickback"
-
-* offset in I(inp) - I(inn), the difference sunk from the two inputs at which out changes
-* a positive offset needs inp to sink more than inn before out goes high
-meas tran up_p find i(vsensep) when out_ratio=0.5 rise=1 td=38.5n
-meas tran up_n find i(vsensen) when out_ratio=0.5 rise=1 td=38.5n
-meas tran down_p find i(vsensep) when out_ratio=0.5 fall=1 td=138.5n
-meas tran down_n find i(vsensen) when out_ratio=0.5 fall=1 td=138.5n
-* half a ramp step back from the edge that changed out
-let threshold_up = up_p - up_n - 0.1u
-let threshold_down = down_p - down_n + 0.1u
-let offset = (threshold_up + threshold_down) / 2 * 1e6
-let hysteresis = (threshold_up - threshold_down) * 1e6
-echo "offset_ua = $&offset"
-echo "hysteresis_ua = $&hysteresis"
 
 * own supply current less the input currents, with out toggling at edges 1 to 4 and held at edges 5 and 6
 meas tran supply_toggle avg i(vown) from=7.5n to=27.5n
@@ -147,6 +132,37 @@ echo "rin_kohm = $&rin"
 let quiet_p = (v(inp)[0] + v(inp)[1]) / 2
 let residual = abs(tran1.after_p - quiet_p) * 1e3
 echo "kickback_residual_mv = $&residual"
+
+* coarse threshold, the first edge from 2 on that reads high, less half a step
+* A draw whose threshold lies outside the ramp has no such edge, and the failed measure
+* voids the run.
+alterparam phase = 2
+reset
+tran 50p 113.5n
+let out_ratio = v(out) / v(vdd)
+meas tran coarse_edge when out_ratio=0.5 rise=1 from=11n to=113.4n
+let coarse_index = floor((coarse_edge - 12.5e-9) / 5e-9)
+let coarse = (-10 + coarse_index - 0.5) * 1e-6
+let coarse_ua = coarse * 1e6
+echo "coarse_ua = $&coarse_ua"
+
+* offset and hysteresis from 0.1 uA ramps up and down around the coarse threshold
+* a positive offset needs inp to sink more than inn before out goes high
+alterparam phase = 3
+alterparam center = $&coarse
+reset
+tran 50p 243.5n
+let out_ratio = v(out) / v(vdd)
+meas tran up_edge when out_ratio=0.5 rise=1 from=11n to=128.4n
+meas tran down_edge when out_ratio=0.5 fall=1 from=131n to=243.4n
+let up_index = floor((up_edge - 12.5e-9) / 5e-9)
+let down_index = floor((down_edge - 132.5e-9) / 5e-9)
+let threshold_up = tran2.coarse - 1.15e-6 + 0.1e-6 * up_index - 0.05e-6
+let threshold_down = tran2.coarse + 1.05e-6 - 0.1e-6 * down_index + 0.05e-6
+let offset = (threshold_up + threshold_down) / 2 * 1e6
+let hysteresis = (threshold_up - threshold_down) * 1e6
+echo "offset_ua = $&offset"
+echo "hysteresis_ua = $&hysteresis"
 .endc
 
 .end
