@@ -10,13 +10,10 @@ comparator offset, decision time, kickback, input resistance and supply current
 vsupply vdd 0 {vdd}
 vown vdd vdd_dut 0
 
-* vbn_cmp replica stack at the nominal reference current
-iref vdd vbn_cmp {common}
-xreplicacg vbn_cmp vbn_cmp replica 0 sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u
-xreplica1 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xreplica2 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xreplica3 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xreplica4 replica replica 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vbn_cmp replica stack as the bias builds it, at the density of the inputs at 100 uA
+iref vdd vbn_cmp 40u
+xreplicacg vbn_cmp vbn_cmp replica 0 sg13_lv_nmos w=12.8u l=0.5u ng=2 ad=2.18p as=4.35p pd=13.9u ps=27.8u
+xreplicadiode replica replica 0 0 sg13_lv_nmos w=3.2u l=0.4u ad=1.09p as=1.09p pd=7.08u ps=7.08u
 
 * input currents
 * Ideal sinks, so that the offset comes from the comparator's own devices. Each floating

@@ -1,20 +1,29 @@
 .subckt comparator inp inn strobe vbn_cmp out outb vdd vss
 
 * common-gate inputs
-xinputp cp vbn_cmp inp vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; keeps vbn_cmp near 0.98 V at slow_cold, where w=4u l=0.13u would need 1.2 V
-xinputn cn vbn_cmp inn vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; same as xinputp
+xinputp dp vbn_cmp inp vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=33.4u ps=50.0u ; weak inversion at 100 uA keeps vbn_cmp near 0.98 V at slow_cold
+xinputn dn vbn_cmp inn vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=33.4u ps=50.0u ; same as xinputp
 xdecap vbn_cmp vss cap_cmim w=6u l=6u ; about 55 fF, local charge for the shared bias line
 
-* cascodes with the gate at vdd
-* they keep the latch kickback off the inputs, but leave only about 0.1 V across xinputp at slow_cold
-xcascodep dp vdd cp vss sg13_lv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.7u ps=40.7u ; wide for a low gate-source voltage at 60 uA
-xcascoden dn vdd cn vss sg13_lv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.7u ps=40.7u ; same as xcascodep
-
 * current to voltage loads
-xloadp vdd dp vss rppd w=1u l=18u ; about 5k, the most that keeps dp above the cascode at 60 uA and 1.08 V
-xloadn vdd dn vss rppd w=1u l=18u ; same as xloadp
+* The inputs carry the whole fold current, so the loads are only 2.5 kohm, and the gain stage
+* below makes up the gain that a 5 kohm load gave the latch before.
+xloadp vdd dp vss rppd w=3u l=28.8u ; 2.5k keeps xinputp saturated at 150 uA and 1.08 V, 86 um2 for 0.2% matching
+xloadn vdd dn vss rppd w=3u l=28.8u ; same as xloadp
 xwirep dp vss cparasitic c=2f
 xwiren dn vss cparasitic c=2f
+
+* gain stage bias, a scaled copy of the vbn_cmp stack
+xbiascg vdd vbn_cmp bias vss sg13_lv_nmos w=1.2u l=0.5u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; about 5 uA, the input device's density
+xbiasdiode bias bias vss vss sg13_lv_nmos w=0.4u l=0.4u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; the mirror diode's density
+xtail gtail bias vss vss sg13_lv_nmos w=2.4u l=0.4u ad=0.816p as=0.816p pd=5.48u ps=5.48u ; six times xbiasdiode, about 30 uA
+
+* gain stage, about 3.5
+* each side's gate is the other side's load, so gp falls with dp as the latch expects
+xgainp gp dn gtail vss sg13_lv_nmos w=12u l=0.6u ng=2 ad=2.04p as=4.08p pd=12.7u ps=25.4u ; 7.2 um2 for about 0.6 uA at the input, near weak inversion
+xgainn gn dp gtail vss sg13_lv_nmos w=12u l=0.6u ng=2 ad=2.04p as=4.08p pd=12.7u ps=25.4u ; same as xgainp
+xload2p vdd gp vss rppd w=0.5u l=32u ; about 0.2 V drop, narrow for little capacitance
+xload2n vdd gn vss rppd w=0.5u l=32u ; same as xload2p
 
 * strobe receiver and latch clock
 xreceiven strobeb strobe vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the clock buffer with a fanout of two
@@ -23,9 +32,9 @@ xclockn clock strobeb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.6
 xclockp clock strobeb vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; twice the nmos for equal edges
 
 * regenerative latch
-xtail tail clock vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the tail falls within about 20 ps of the clock
-xpairp ap dp tail vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; about 4.5 mV pair sigma, larger slows the latch at 1.08 V
-xpairn an dn tail vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; same as xpairp
+xlatchtail tail clock vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the tail falls within about 20 ps of the clock
+xpairp ap gp tail vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; off during reset, so it loads the gain stage little
+xpairn an gn tail vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; same as xpairp
 xcrossnp lp ln ap vss sg13_lv_nmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 0.2u has a lower threshold, which speeds regeneration at 1.08 V
 xcrossnn ln lp an vss sg13_lv_nmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as xcrossnp
 xcrosspp lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; shortest for gm per farad
