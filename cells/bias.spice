@@ -106,11 +106,8 @@ xcg_sink vbp_cg vbn_master vss vss sg13_lv_nmos w=62u l=1u ng=62 ad=10.71p as=10
 
 * vbn_cmp replica
 xcmp_feed vbn_cmp vbp_master vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ iref
-xcmp_gate vbn_cmp vbn_cmp cmp_diode vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.7u ps=32.7u $ ncg, the comparator input device
-xcmp_diode1 cmp_diode cmp_diode vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nm
-xcmp_diode2 cmp_diode cmp_diode vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nm
-xcmp_diode3 cmp_diode cmp_diode vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nm
-xcmp_diode4 cmp_diode cmp_diode vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nm
+xcmp_gate vbn_cmp vbn_cmp cmp_diode vss sg13_lv_nmos w=12.8u l=0.5u ng=2 ad=2.18p as=4.35p pd=13.9u ps=27.8u $ 0.4 of the comparator input device, for its density at 100 uA
+xcmp_diode cmp_diode cmp_diode vss vss sg13_lv_nmos w=3.2u l=0.4u ad=1.09p as=1.09p pd=7.08u ps=7.08u $ 1.6 nm2 units, the density of the mirror diode at 100 uA
 
 * trim receivers
 xtrim0_inv_n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
