@@ -24,11 +24,6 @@ FIRST_EDGE = 752.5e-9
 # (0.4 mA at 1.2 V) is added to the simulated power
 LOGIC_BUDGET_MW = 0.48
 
-FOLDER_OUTPUTS = ["own4", "own3", "own2", "own1", "prev1", "prev2", "prev3"]
-HOLD_EDGE = 22.525e-9
-HOLD_END = 25e-9
-FINAL_AT = 29.9e-9
-
 
 def tap_name(position):
     return f"v(xadc.t_m{-position})" if position < 0 else f"v(xadc.t{position})"
@@ -116,12 +111,3 @@ def sine(run_dir):
     }
     figures["power_mw"] = figures["analog_power_mw"] + LOGIC_BUDGET_MW
     return figures, codes
-
-
-def settle_time(time, current, final, tolerance, start, stop):
-    """Time after start at which current last lies outside final +/- tolerance, up to stop."""
-    window = (time >= start) & (time <= stop)
-    outside = np.nonzero(np.abs(current[window] - final) > tolerance)[0]
-    if len(outside) == 0:
-        return 0.0
-    return float(time[window][outside[-1]] - start)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bilfold import calibration, dnl, measure, post, replica_sweep
+from bilfold import calibration, dnl, folder_settle, measure, post, replica_sweep
 
 PERIOD = 5e-9
 
@@ -110,9 +110,9 @@ def test_flip_code():
 def test_settle_time_window():
     time = np.linspace(0, 10e-9, 10001)
     current = np.where(time < 3e-9, 5e-6, 1e-6) + np.where((time > 6e-9) & (time < 6.2e-9), 1e-6, 0)
-    assert post.settle_time(time, current, 1e-6, 0.5e-6, 1e-9, 5e-9) == pytest.approx(2e-9, abs=2e-12)
-    assert post.settle_time(time, current, 1e-6, 0.5e-6, 1e-9, 8e-9) == pytest.approx(5.2e-9, abs=2e-12)
-    assert post.settle_time(time, current, 1e-6, 0.5e-6, 4e-9, 5e-9) == 0.0
+    assert folder_settle.settle_time(time, current, 1e-6, 0.5e-6, 1e-9, 5e-9) == pytest.approx(2e-9, abs=2e-12)
+    assert folder_settle.settle_time(time, current, 1e-6, 0.5e-6, 1e-9, 8e-9) == pytest.approx(5.2e-9, abs=2e-12)
+    assert folder_settle.settle_time(time, current, 1e-6, 0.5e-6, 4e-9, 5e-9) == 0.0
 
 
 def test_codes_need_calibration_done(tmp_path, monkeypatch):

@@ -125,3 +125,42 @@ def test_record_lists_failures_and_the_worst_in_either_order(tmp_path):
 def test_record_without_runs_fails(tmp_path):
     with pytest.raises(measure.RecordError):
         mismatch.record(tmp_path, tmp_path / "out.txt")
+
+
+def test_sine_passes_the_level_rising_at_the_hold_edge():
+    from bilfold import folder_settle
+    for level in (-0.2, 0.0125, 0.2125):
+        phase = np.radians(folder_settle.phase_degrees(level, folder_settle.HOLD_EDGE))
+        omega = 2 * np.pi * folder_settle.FREQUENCY
+        at = omega * folder_settle.HOLD_EDGE + phase
+        assert folder_settle.AMPLITUDE * np.sin(at) == pytest.approx(level, abs=1e-9)
+        assert np.cos(at) > 0
+
+
+def settle_columns(tau, sign=1.0, ready=1.2):
+    from bilfold import folder_settle
+    time = np.arange(0, folder_settle.STOP, 5e-12)
+    after = np.clip(time - folder_settle.HOLD_EDGE, 0, None)
+    columns = {"time": time, "v(ready)": np.full_like(time, ready)}
+    for output in folder_settle.OUTPUTS:
+        final = sign * 12e-6
+        columns[f"i(vsense_{output}p)"] = 100e-6 + final / 2 - 40e-6 * np.exp(-after / tau) * (time > folder_settle.HOLD_EDGE)
+        columns[f"i(vsense_{output}n)"] = 100e-6 - final / 2
+    return columns
+
+
+def test_folder_settling_of_a_known_exponential_either_sign():
+    from bilfold import folder_settle
+    for sign in (1.0, -1.0):
+        worst, residuals = folder_settle.settle(settle_columns(0.3e-9, sign), 1.2)
+        # 40 uA decaying to a quarter of 12 uA: 0.3 ns x ln(40 / 3)
+        assert worst == pytest.approx(0.3e-9 * np.log(40 / 3), rel=0.02)
+        assert abs(residuals["own4"]) < 0.01
+    slow, _ = folder_settle.settle(settle_columns(0.6e-9), 1.2)
+    assert slow == pytest.approx(2 * 0.3e-9 * np.log(40 / 3), rel=0.02)
+
+
+def test_folder_settling_needs_the_bias_ready():
+    from bilfold import folder_settle
+    with pytest.raises(measure.RecordError, match="not ready"):
+        folder_settle.settle(settle_columns(0.3e-9, ready=0.0), 1.2)
