@@ -3,7 +3,7 @@ GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep mismatch clean
+.PHONY: all deps rtl cells test check sine replica-sweep mismatch crossed clean
 
 all: rtl cells
 
@@ -44,6 +44,13 @@ mismatch: deps all
 	-signoff sim signoff/bilfold.toml mismatch --corner typ --samples 20 -j $$(nproc) --out build/mismatch
 	$(PYTHON) -m bilfold.mismatch --record build/mismatch/spec/mismatch doc/mismatch.txt
 	cat doc/mismatch.txt
+
+# every block's shortest bench, the dnl and calibration benches at the crossed corners that the
+# specification's ranges allow (benches/crossed.toml), outside the sign-off
+CROSSED := fast_hot_low,slow_cold_high,typ_passives_high,typ_passives_low
+crossed: deps all
+	-signoff sim benches/crossed.toml comparator track_hold bias startup stability folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $$(nproc) --out build/crossed
+	cat build/crossed/spec/table.md
 
 clean:
 	rm -rf build
