@@ -20,8 +20,8 @@ xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum
 * converter loads
 vtail_drain tail_drain 0 pwl(0 0 100n 0.3)
 xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=226 ad=1.44p as=1.44p pd=16.36u ps=16.36u
-xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=226 ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=225 ad=1.44p as=1.44p pd=16.36u ps=16.36u
+xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=225 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 vsum_drain sum_drain 0 pwl(0 0 100n {vdd-0.2})
 xsum_load sum_drain vbp_sum rail rail sg13_lv_pmos w=8u l=1u m=296 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 vcg_drain cg_drain 0 pwl(0 0 100n 0.5)
@@ -32,7 +32,11 @@ xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=32u l=0.5u ng=4 m=42 ad=
 vbleed_drain bleed_drain 0 pwl(0 0 100n {vdd-0.25})
 xbleed_load bleed_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* constant-gm meters, each drain held at its own gate voltage
+* meters, each drain held at its own gate voltage
+etail tail_force 0 vbn_tail 0 1
+vtail_meter tail_force tail_unit_drain 0
+xtail_unit tail_unit_drain vbn_tail tail_unit_mid 0 sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u
+xtail_unit_low tail_unit_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 epre pre_force 0 vbn_pre 0 1
 vpre_meter pre_force pre_drain 0
 xpre_unit pre_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -41,7 +45,7 @@ vbleed_meter bleed_unit_drain bleed_force 0
 xbleed_unit bleed_unit_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .control
-save v(vdd) v(t0) v(t64) v(xdut.top) v(xdut.bottom) v(ready) v(xdut.gm_hold) i(vpre_meter) i(vbleed_meter)
+save v(vdd) v(t0) v(t64) v(xdut.top) v(xdut.bottom) v(ready) v(xdut.gm_hold) i(vpre_meter) i(vbleed_meter) i(vtail_meter)
 tran 0.2n 2u 0 1n
 
 * supply at 90 %
@@ -96,16 +100,18 @@ if (v(xdut.gm_hold)[last] > v(vdd)[last] / 2) & (final > 5e-6)
 end
 let pre_unit_ua = 1e6 * final
 
-* ready, and how far each constant-gm output still is from its final current when it rises
+* ready, and how far the vbn_tail unit and each constant-gm output still are from their final currents when it rises
 let ready_ns = 1e5
 let pre_at_ready_pct = 100
 let bleed_at_ready_pct = 100
+let tail_at_ready_pct = 100
 let k = 0
 while k <= last
   if (v(ready)[k] > v(vdd)[last] / 2) & (time[k] > supplied)
     let ready_ns = (time[k] - supplied) * 1e9
     let pre_at_ready_pct = 100 * (pre[k] - final) / final
     let bleed_at_ready_pct = 100 * (i(vbleed_meter)[k] - i(vbleed_meter)[last]) / i(vbleed_meter)[last]
+    let tail_at_ready_pct = 100 * (i(vtail_meter)[k] - i(vtail_meter)[last]) / i(vtail_meter)[last]
     break
   end
   let k = k + 1
@@ -121,5 +127,6 @@ echo "pre_unit_ua = $&pre_unit_ua"
 echo "ready_ns = $&ready_ns"
 echo "pre_at_ready_pct = $&pre_at_ready_pct"
 echo "bleed_at_ready_pct = $&bleed_at_ready_pct"
+echo "tail_at_ready_pct = $&tail_at_ready_pct"
 .endc
 .end

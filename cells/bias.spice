@@ -17,7 +17,7 @@ xbottom_return_cascode bottom_return bottom_return bottom_return_mid vss sg13_lv
 xbottom_return_diode bottom_return_mid bottom_return_mid vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two units
 xbottom_down_cascode vbn_cascode bottom_return bottom_down vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ cascode units
 xbottom_down bottom_down bottom_return_mid vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two units
-xbottom_comp vbn_cascode vss cap_cmim w=20u l=20u $ 0.6 pF dominant pole, 71 degrees at fast_cold
+xbottom_comp vbn_cascode vss cap_cmim w=14u l=14u $ 0.3 pF dominant pole, 65 degrees at fast_cold
 xmaster_cascode bottom vbn_cascode vbn_master vss sg13_lv_nmos w=62u l=0.5u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ cascode units at the unit density
 xmaster vbn_master vbn_master vss vss sg13_lv_nmos w=62u l=1u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ 62 units of iref/62 set the master diode voltage
 
@@ -34,13 +34,13 @@ xtop_return_cascode top_return top_return top_return_mid vss sg13_lv_nmos w=2u l
 xtop_return_diode top_return_mid top_return_mid vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two units
 xtop_down_cascode top_gate top_return top_down vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ cascode units
 xtop_down top_down top_return_mid vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two units
-xtop_comp top_gate top cap_cmim w=20u l=20u $ 0.6 pF miller across the supply device, 68 degrees at fast_cold
+xtop_comp top_gate top cap_cmim w=17u l=17u $ 0.45 pF miller across the supply device, 62 degrees at fast_cold
 xsupply top top_gate vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 ad=28.9p as=28.9p pd=175.78u ps=175.78u $ passes iref with 80 mV across it at 1.08 V, gate stays above 0.6 V
 
 * pmos reference
-xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=16u l=1u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ sixteen units, 10 uA
-xpmos_feed_cascode vbp_master vbn_cascode pmos_cascode vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ holds the feed drain at the master diode voltage
-xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.89p as=2.89p pd=22.78u ps=22.78u $ sixteen pmos units of iref/62, long against drain bias
+xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 units, 40 uA to slew the dac gate line
+xpmos_feed_cascode vbp_master vbn_cascode pmos_cascode vss sg13_lv_nmos w=64u l=0.5u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ holds the feed drain at the master diode voltage
+xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units of iref/62, long against drain bias
 
 * constant-gm reference
 * the amplifier holds both pmos drains at one voltage, so the two branches carry equal currents at any supply
@@ -69,8 +69,8 @@ xgm_amp_load gm_out gm_amp_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.6
 * the stability bench injects on either side of this link
 xgm_line gm_out gm_gate vss rppd w=2u l=0.5u $ about 100 ohm
 * the miller cap sits on the gate side of the link, so that the break opens every loop
-xgm_comp gm_drain gm_zero cap_cmim w=26u l=26u $ 1 pf, crossover 2.6 to 4.8 mhz over the corners
-xgm_zero gm_zero gm_gate vss rppd w=1u l=60u $ 15 kohm puts the zero in the left half plane
+xgm_comp gm_drain gm_zero cap_cmim w=18u l=18u $ 0.5 pf, crossover near 9 mhz at fast_cold
+xgm_zero gm_zero gm_gate vss rppd w=1u l=120u $ 30 kohm keeps the zero where the 1 pf had it
 
 * constant-gm start-up and hold
 * a copy of the reference current works against two master units, and while the reference is dead also against
@@ -94,10 +94,14 @@ xpre_diode4 vbn_pre vbn_pre vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p p
 
 * vbp_pre
 * the sink's cascode takes its gate from the level shift, which puts the sink drain near gm_diode
-xbleed_sink bleed_mid gm_diode vss vss sg13_lv_nmos w=15.5u l=0.5u ng=2 ad=3.95p as=3.95p pd=24.27u ps=24.27u $ unit side less 3 %, for the drain shift under the cascode
-xbleed_cascode vbp_pre gm_diode_shift bleed_mid vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ vgs matched to the follower's lift
-xbleed_diode1 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb at 5 uA
+xbleed_sink bleed_mid gm_diode vss vss sg13_lv_nmos w=46.5u l=0.5u ng=6 ad=11.1p as=11.1p pd=61.6u ps=61.6u $ three times the unit side less 3 %, for the drain shift under the cascode
+xbleed_cascode vbp_pre gm_diode_shift bleed_mid vss sg13_lv_nmos w=12u l=0.5u ad=2.04p as=2.72p pd=14.7u ps=19.4u ng=3 $ three fingers, vgs matched to the follower's lift
+xbleed_diode1 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb at 5 uA, six of them so vbp_pre settles with the rest
 xbleed_diode2 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
+xbleed_diode3 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
+xbleed_diode4 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
+xbleed_diode5 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
+xbleed_diode6 vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pb
 
 * vbp_cg replica
 xcg_resistor vdd cg_source vss rppd w=1u l=28.7u $ 0.75 of the master resistor with its heads, 0.3 V keeps the summing sources saturated
@@ -233,11 +237,20 @@ xready_ref ready_compare t0 ready_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=
 xready_load_diode ready_mirror ready_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long load for gain
 xready_load ready_compare ready_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
 xready_tail ready_tail vbn_master vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.85p as=0.85p pd=6.7u ps=6.7u $ four units, 2.6 uA
+* settling delay
+* the latch flips once the master copy reaches 0.95 iref, while the dac gate lines and the constant-gm outputs still move;
+* two master units discharge the cap for 40 to 60 ns before ready may rise
+xdelay_reset ready_delay senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, recharges while the latch is set
+xdelay_switch ready_delay senseb delay_source vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
+xdelay_sink delay_source vbn_master vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two master units, 1.3 uA
+xdelay_cap ready_delay vss cap_cmim w=10u l=10u $ 150 fF
+xdelay_inv_n settled ready_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xdelay_inv_p settled ready_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xready_nand_p1 readyb ready_compare vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
-xready_nand_p2 readyb senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_p2 readyb settled vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_n1 readyb ready_compare ready_stack vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_p3 readyb gm_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
-xready_nand_n2 ready_stack senseb ready_stack_low vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n2 ready_stack settled ready_stack_low vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_n3 ready_stack_low gm_ok vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_inv_n ready readyb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the synchroniser input
 xready_inv_p ready readyb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the synchroniser input
