@@ -274,6 +274,23 @@ Trim settling under the revised loads.
   output diodes are doubled (eight nt and twelve p1 diodes at the same unit current), which
   gives 28 and 45 ns, for 0.15 mA more supply current.
 
+Slow ready after the DAC was doubled.
+  vbp_master drives about 280 PMOS units of 1u x 2u, about 5 pF, and from a 10 uA diode it
+  slewed for about 200 ns, so the vbn_tail unit was still 2 to 8% low when ready rose (ready
+  at 231 ns at typical and 341 ns at slow_cold after the supply reached 90%). The PMOS
+  reference now carries 40 uA. The master loops grew out of sub-microampere kick currents
+  into 0.6 pF compensation capacitors, which are now 0.3 pF and 0.45 pF (lowest margin 62
+  degrees, top loop at fast_cold); larger kicks left an offset that settled again after their
+  release, or stopped the master at slow_hot. The constant-gm loop runs at twice its
+  crossover and the vbp_pre mirror at three times its current. Because the 0.95 iref ready
+  comparator trips while the outputs still move, and its mismatch of a few percent leaves no
+  room to raise its threshold, a delay of 40 to 60 ns (two master units into 150 fF) now
+  holds ready off after the latch flips. Ready comes 143, 210, 221 and 101 ns after the
+  supply reaches 90% at typical, slow_hot, slow_cold and fast_cold, with every output within
+  about 2% of its final current, and in 134 to 157 ns over eight fixed-seed draws at typical.
+  Open: vbn_tail settles to 1% in 40 ns at slow_hot after a trim change and vbp_sum in 50 to
+  67 ns, and the bias draws about 0.60 mA at typical against the plan's 0.45 mA.
+
 Track-and-hold.
   The 120 ps bottom pulse did not reach the plate switches through 1u x 2u receivers, fixed
   with larger receivers and a 12u driver. The switch gate took more than 300 ps to fall
