@@ -1,12 +1,8 @@
 * track-and-hold, all 20 preamps, folder 0 and comparator loads, for the folder settling bench;
-* the bench adds the input, the trim code, the bias's starting guesses and the analysis
+* the bench adds the supply, the clock, the input, the trim code and the analysis
 
-vdd vdd 0 {vdd}
 vrt vrt 0 1.05
 vrb vrb 0 0.55
-* the clock falls at 22.5 ns and stays low, so that sample is held to the end of the run
-vclk clk_source 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd}
-+ 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0 20n 0 20.05n {vdd} 22.5n {vdd} 22.55n 0)
 rclk clk_source clk 50
 rinp inp_source vinp 50
 rinn inn_source vinn 50
@@ -17,7 +13,8 @@ xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_su
 xclock clk track bottom strobe dclk vdd 0 clock_generator
 xth vinp vinn hp hn track bottom vdd 0 track_hold
 
-* all 20 preamps load the hold capacitors; folder 0 takes five of them
+* all 20 preamps load the hold capacitors; folder 0 takes five of them, which also carry the
+* coarse pair's dummy load as in the top level, and the others carry their fold pair's load
 xpre_t_m8 hp hn t_m8 t72 ap_t_m8 an_t_m8 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t_m8 ap_t_m8 0 cparasitic c=25f
 xcl_n_t_m8 an_t_m8 0 cparasitic c=25f
@@ -25,6 +22,8 @@ xpre_t_m4 hp hn t_m4 t68 ap_t_m4 an_t_m4 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t_m4 ap_t_m4 0 cparasitic c=25f
 xcl_n_t_m4 an_t_m4 0 cparasitic c=25f
 xpre_t0 hp hn t0 t64 ap_t0 an_t0 vbn_pre vbp_pre vdd 0 preamp
+xcd_p_t0 ap_t0 0 cparasitic c=20f
+xcd_n_t0 an_t0 0 cparasitic c=20f
 xpre_t4 hp hn t4 t60 ap_t4 an_t4 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t4 ap_t4 0 cparasitic c=25f
 xcl_n_t4 an_t4 0 cparasitic c=25f
@@ -35,6 +34,8 @@ xpre_t12 hp hn t12 t52 ap_t12 an_t12 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t12 ap_t12 0 cparasitic c=25f
 xcl_n_t12 an_t12 0 cparasitic c=25f
 xpre_t16 hp hn t16 t48 ap_t16 an_t16 vbn_pre vbp_pre vdd 0 preamp
+xcd_p_t16 ap_t16 0 cparasitic c=20f
+xcd_n_t16 an_t16 0 cparasitic c=20f
 xpre_t20 hp hn t20 t44 ap_t20 an_t20 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t20 ap_t20 0 cparasitic c=25f
 xcl_n_t20 an_t20 0 cparasitic c=25f
@@ -45,6 +46,8 @@ xpre_t28 hp hn t28 t36 ap_t28 an_t28 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t28 ap_t28 0 cparasitic c=25f
 xcl_n_t28 an_t28 0 cparasitic c=25f
 xpre_t32 hp hn t32 t32 ap_t32 an_t32 vbn_pre vbp_pre vdd 0 preamp
+xcd_p_t32 ap_t32 0 cparasitic c=20f
+xcd_n_t32 an_t32 0 cparasitic c=20f
 xpre_t36 hp hn t36 t28 ap_t36 an_t36 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t36 ap_t36 0 cparasitic c=25f
 xcl_n_t36 an_t36 0 cparasitic c=25f
@@ -55,6 +58,8 @@ xpre_t44 hp hn t44 t20 ap_t44 an_t44 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t44 ap_t44 0 cparasitic c=25f
 xcl_n_t44 an_t44 0 cparasitic c=25f
 xpre_t48 hp hn t48 t16 ap_t48 an_t48 vbn_pre vbp_pre vdd 0 preamp
+xcd_p_t48 ap_t48 0 cparasitic c=20f
+xcd_n_t48 an_t48 0 cparasitic c=20f
 xpre_t52 hp hn t52 t12 ap_t52 an_t52 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t52 ap_t52 0 cparasitic c=25f
 xcl_n_t52 an_t52 0 cparasitic c=25f
@@ -65,6 +70,8 @@ xpre_t60 hp hn t60 t4 ap_t60 an_t60 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t60 ap_t60 0 cparasitic c=25f
 xcl_n_t60 an_t60 0 cparasitic c=25f
 xpre_t64 hp hn t64 t0 ap_t64 an_t64 vbn_pre vbp_pre vdd 0 preamp
+xcd_p_t64 ap_t64 0 cparasitic c=20f
+xcd_n_t64 an_t64 0 cparasitic c=20f
 xpre_t68 hp hn t68 t_m4 ap_t68 an_t68 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t68 ap_t68 0 cparasitic c=25f
 xcl_n_t68 an_t68 0 cparasitic c=25f

@@ -1,8 +1,9 @@
-"""Folder settling bench: folder 0 behind the track-and-hold and all twenty preamps, driven by a
-full-scale sine in bin 59 of 128 that passes one LSB above one of the folder's crossings,
-rising, at the hold edge, at the trim code that the corner's own search finds. The clock then
-stays low, so the held sample's final response is read at the end of the run, settling is
-timed against it, and the one-LSB offset gives each output's slope."""
+"""Folder settling bench: folder 0 behind the track-and-hold and all twenty preamps, at the trim
+code that the corner's own search finds, driven by a full-scale sine in bin 59 of 128. The
+clock is built so that each hold edge falls where the sine passes about one LSB above one of
+the folder's crossings, rising and near its steepest part, and the hold then lasts 7.5 ns, so
+the held sample's final response is read at its end and settling is timed against it. Each
+output's slope comes from that final response and the held input."""
 
 import sys
 from pathlib import Path
@@ -17,19 +18,44 @@ LSB = 0.0125
 AMPLITUDE = 0.4
 FREQUENCY = 59 / 128 * 200e6
 CROSSINGS = (16, 32, 48)
-STOP = 28e-9
-FINAL_AT = 27.9e-9
+SETTLE = 400e-9
+CYCLES_BEFORE = 4
+HALF = 2.5e-9
+EDGE = 50e-12
+HOLD = 7.5e-9
+FINAL_BEFORE_END = 0.1e-9
 OFFSET_LSB = 1.0
 STROBE_AFTER = 2.5e-9
 OUTPUTS = ["own4", "own3", "own2", "own1", "prev1", "prev2", "prev3"]
-HOLD_EDGE = 22.525e-9
 PROBES = [f"i(vsense_{output}{side})" for output in OUTPUTS for side in "pn"]
 
 
-def phase_degrees(level, instant):
-    """Phase of vd = AMPLITUDE sin(2 pi f t + phase) that passes level rising at instant."""
-    angle = np.arcsin(level / AMPLITUDE) - 2 * np.pi * FREQUENCY * instant
-    return float(np.degrees(angle) % 360)
+def hold_edges(start=SETTLE):
+    """Times at which the sine passes OFFSET_LSB above each crossing, rising, each at least
+    CYCLES_BEFORE clock cycles after the previous hold has ended."""
+    omega = 2 * np.pi * FREQUENCY
+    edges, earliest = [], start + 2 * HALF * CYCLES_BEFORE
+    for crossing in CROSSINGS:
+        angle = np.arcsin((crossing - 32 + OFFSET_LSB) * LSB / AMPLITUDE)
+        turns = np.ceil((omega * earliest - angle) / (2 * np.pi))
+        edge = (angle + 2 * np.pi * turns) / omega
+        edges.append(float(edge))
+        earliest = edge + HOLD + 2 * HALF * CYCLES_BEFORE
+    return edges
+
+
+def clock_source(edges):
+    """High (track) while idle; before each hold edge, CYCLES_BEFORE cycles of 5 ns whose last
+    falling edge is centred on the hold edge and stays low for HOLD."""
+    points = [(0.0, "{vdd}")]
+    for edge in edges:
+        for cycle in range(CYCLES_BEFORE):
+            fall = edge - 2 * HALF * (CYCLES_BEFORE - 1 - cycle)
+            rise = fall + (HOLD if cycle == CYCLES_BEFORE - 1 else HALF)
+            points += [(fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "0"),
+                       (rise - EDGE / 2, "0"), (rise + EDGE / 2, "{vdd}")]
+    text = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return f"vclk clk_source 0 pwl({text})"
 
 
 def settle_time(time, current, final, tolerance, start, stop):
@@ -41,45 +67,48 @@ def settle_time(time, current, final, tolerance, start, stop):
     return float(time[window][outside[-1]] - start)
 
 
-def deck(corner, code, crossing):
-    level = (crossing - 32 + OFFSET_LSB) * LSB
-    phase = phase_degrees(level, HOLD_EDGE)
+def deck(corner, code, edges):
     trims = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
     return "\n".join([
-        f"folder settling one LSB above crossing {crossing}, bin 59 sine, trim code {code}",
+        f"folder settling at crossings {', '.join(str(c) for c in CROSSINGS)}, bin 59 sine, trim code {code}",
         corner.includes(),
         f".include {CIRCUIT}",
-        spice.bias_nodeset(),
-        f"vinp inp_source 0 sin(0.8 {AMPLITUDE / 2} {FREQUENCY:.6e} 0 0 {phase:.4f})",
-        f"vinn inn_source 0 sin(0.8 {-AMPLITUDE / 2} {FREQUENCY:.6e} 0 0 {phase:.4f})",
+        "* the supply rises over 100 ns and the bias starts by itself, as in the converter",
+        "vdd vdd 0 pwl(0 0 100n {vdd})",
+        clock_source(edges),
+        f"vinp inp_source 0 sin(0.8 {AMPLITUDE / 2} {FREQUENCY:.6e})",
+        f"vinn inn_source 0 sin(0.8 {-AMPLITUDE / 2} {FREQUENCY:.6e})",
         *trims,
         ".control",
-        f"save v(ready) {' '.join(PROBES)}",
-        f"tran 10p {STOP}",
+        f"save v(ready) v(hp) v(hn) {' '.join(PROBES)}",
+        f"tran 10p {edges[-1] + HOLD:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata settle_{crossing}.txt v(ready) {' '.join(PROBES)}",
+        f"wrdata settle.txt v(ready) v(hp) v(hn) {' '.join(PROBES)}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def settle(columns, vdd):
-    """Worst settling time over the folder's outputs, and each output's residual at the strobe
-    in LSB, from a held sample one LSB past a crossing."""
+def settle(columns, edge, crossing, vdd):
+    """Worst settling time over the folder's outputs after one hold edge, and each output's
+    residual at the strobe in LSB, against the final response to the held input."""
     time = columns["time"]
-    if columns["v(ready)"][time >= HOLD_EDGE - 2e-9].min() < vdd / 2:
+    if columns["v(ready)"][time >= edge - 2e-9].min() < vdd / 2:
         raise measure.RecordError("the bias is not ready during the hold, so the folder is not biased")
+    final_at = edge + HOLD - FINAL_BEFORE_END
+    held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
+    if abs(held - crossing - OFFSET_LSB) > 4:
+        raise measure.RecordError(f"the held input lies at {held:.2f} LSB, far from crossing {crossing}")
     worst, residuals = 0.0, {}
     for output in OUTPUTS:
         difference = columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
-        final = float(np.interp(FINAL_AT, time, difference))
-        slope = final / OFFSET_LSB
+        final = float(np.interp(final_at, time, difference))
+        slope = final / (held - crossing)
         if abs(slope) < 1e-9:
             raise measure.RecordError(f"{output} does not move with the input")
-        worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope),
-                                       HOLD_EDGE, HOLD_EDGE + STROBE_AFTER))
-        at_strobe = float(np.interp(HOLD_EDGE + STROBE_AFTER, time, difference))
+        worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope), edge, edge + STROBE_AFTER))
+        at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
         residuals[output] = (at_strobe - final) / slope
     return worst, residuals
 
@@ -94,11 +123,12 @@ def main():
                                       + calibration.TRIM_BITS)
         code = calibration.settle(columns, corner.vdd)["final_code"]
         figures["trim_code"] = code
+        edges = hold_edges()
+        spice.run(corner, "settle", deck(corner, code, edges))
+        columns = measure.read_wrdata(corner.directory / "settle.txt", ["time", "v(ready)", "v(hp)", "v(hn)"] + PROBES)
         worst = 0.0
-        for crossing in CROSSINGS:
-            spice.run(corner, f"settle_{crossing}", deck(corner, code, crossing))
-            columns = measure.read_wrdata(corner.directory / f"settle_{crossing}.txt", ["time", "v(ready)"] + PROBES)
-            settle_s, residuals = settle(columns, corner.vdd)
+        for crossing, edge in zip(CROSSINGS, edges):
+            settle_s, residuals = settle(columns, edge, crossing, corner.vdd)
             worst = max(worst, settle_s)
             figures[f"settle_n{crossing}_ns"] = settle_s * 1e9
             figures[f"own4_at_strobe_n{crossing}_lsb"] = residuals["own4"]

@@ -161,6 +161,29 @@ Preamp time constant.
   the plan is not met by the revision. On the old step bench the folder settled to a quarter
   LSB in 1.62 ns at typical and 2.47 ns at slow_hot.
 
+Preamp speed against power.
+  Six n1 units a tail (60 uA, 120 uA a preamp), six bleed units a side and 24.6-square loads
+  keep the gain near 2.9 and the 0.2 V load drop and bring the output time constant from 0.53
+  to 0.40 ns with a fold pair and the 20 fF coarse stand-in (0.31 ns with the pair alone);
+  0.15 ns would take about three times the preamp current. On the settling bench this gave
+  1.69 ns at typical and 2.20 ns at slow_hot against 1.92 and 2.37 ns, for about 0.96 mW more,
+  and the heavier vbn_pre and vbp_pre lines made the bias raise ready about 100 ns later at
+  every corner, so that at slow_cold the dnl sweep started before the fine path was biased.
+  The change is not taken (scratch and ``signoff sim`` runs on a branch, first revision of the
+  bias). Inputs of 40u x 1u at the same current gave a preamp crossing sigma of 0.121 LSB over
+  20 draws but loaded the hold capacitor with 159 fF a side against 76 fF, and settling at
+  slow_hot went to 2.50 ns.
+
+Mirror area against settling.
+  In a scratch copy with mirror units of 6u x 1.2u (nine times the area), the crossing sigma of
+  F0 against its preamp fell from 0.35 to 0.18 LSB over 20 draws, so the nm2 mirror alone gives
+  about 0.30 LSB at It = 100 uA and 14 uA/LSB, and the pairs, the tails of the saturated pairs
+  and the summing sources together about 0.18 LSB. The larger units slow the diode node
+  beyond the settling budget, and 120 uA would cost about 1.4 mW for a gain of only about 1.2
+  times. The summing node holds 175 fF of p1 units out of about 260 fF and gives 0.21 ns of the
+  0.40 ns group delay of folder 0, and the mirror diode 0.16 ns. A PMOS cascode on the
+  summing sources leaves the p1 units only 0.08 to 0.12 V.
+
 Matching
 --------
 

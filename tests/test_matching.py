@@ -127,40 +127,81 @@ def test_record_without_runs_fails(tmp_path):
         mismatch.record(tmp_path, tmp_path / "out.txt")
 
 
-def test_sine_passes_the_level_rising_at_the_hold_edge():
+def test_hold_edges_fall_where_the_sine_passes_each_level_rising():
     from bilfold import folder_settle
-    for level in (-0.2, 0.0125, 0.2125):
-        phase = np.radians(folder_settle.phase_degrees(level, folder_settle.HOLD_EDGE))
-        omega = 2 * np.pi * folder_settle.FREQUENCY
-        at = omega * folder_settle.HOLD_EDGE + phase
-        assert folder_settle.AMPLITUDE * np.sin(at) == pytest.approx(level, abs=1e-9)
-        assert np.cos(at) > 0
+    edges = folder_settle.hold_edges()
+    omega = 2 * np.pi * folder_settle.FREQUENCY
+    for crossing, edge in zip(folder_settle.CROSSINGS, edges):
+        level = folder_settle.AMPLITUDE * np.sin(omega * edge) / folder_settle.LSB + 32
+        assert level == pytest.approx(crossing + folder_settle.OFFSET_LSB, abs=1e-6)
+        assert np.cos(omega * edge) > 0
+    assert np.all(np.diff(edges) > folder_settle.HOLD + 4 * 5e-9)
 
 
-def settle_columns(tau, sign=1.0, ready=1.2):
+def test_clock_falls_on_each_hold_edge_and_holds():
     from bilfold import folder_settle
-    time = np.arange(0, folder_settle.STOP, 5e-12)
-    after = np.clip(time - folder_settle.HOLD_EDGE, 0, None)
-    columns = {"time": time, "v(ready)": np.full_like(time, ready)}
+    edges = folder_settle.hold_edges()
+    text = folder_settle.clock_source(edges)
+    values = text[text.index("pwl(") + 4:-1].split()
+    times = np.array([float(v) for v in values[0::2]])
+    levels = np.array([1.2 if v == "{vdd}" else 0.0 for v in values[1::2]])
+    assert np.all(np.diff(times) > 0)
+    falls = measure.edges(times, levels, 0.6, falling=True)
+    rises = measure.edges(times, levels, 0.6, falling=False)
+    for edge in edges:
+        assert np.min(np.abs(falls - edge)) < 1e-12
+        after = rises[rises > edge]
+        assert after[0] - edge == pytest.approx(folder_settle.HOLD)
+
+
+def settle_columns(tau, sign=1.0, ready=1.2, held_lsb=1.5):
+    from bilfold import folder_settle
+    edge = 100e-9
+    time = np.arange(90e-9, edge + folder_settle.HOLD + 1e-9, 5e-12)
+    after = np.clip(time - edge, 0, None)
+    held = held_lsb * folder_settle.LSB
+    columns = {"time": time, "v(ready)": np.full_like(time, ready),
+               "v(hp)": 0.8 + sign * held / 2 + 0 * time, "v(hn)": 0.8 - sign * held / 2 + 0 * time}
     for output in folder_settle.OUTPUTS:
-        final = sign * 12e-6
-        columns[f"i(vsense_{output}p)"] = 100e-6 + final / 2 - 40e-6 * np.exp(-after / tau) * (time > folder_settle.HOLD_EDGE)
+        final = sign * 8e-6 * held_lsb
+        columns[f"i(vsense_{output}p)"] = 100e-6 + final / 2 - 40e-6 * np.exp(-after / tau) * (time > edge)
         columns[f"i(vsense_{output}n)"] = 100e-6 - final / 2
-    return columns
+    return columns, edge
 
 
 def test_folder_settling_of_a_known_exponential_either_sign():
     from bilfold import folder_settle
     for sign in (1.0, -1.0):
-        worst, residuals = folder_settle.settle(settle_columns(0.3e-9, sign), 1.2)
-        # 40 uA decaying to a quarter of 12 uA: 0.3 ns x ln(40 / 3)
-        assert worst == pytest.approx(0.3e-9 * np.log(40 / 3), rel=0.02)
+        columns, edge = settle_columns(0.3e-9, sign)
+        worst, residuals = folder_settle.settle(columns, edge, 32, 1.2)
+        # 40 uA decaying to a quarter of the 8 uA/LSB slope: 0.3 ns x ln(40 / 2)
+        assert worst == pytest.approx(0.3e-9 * np.log(40 / 2), rel=0.02)
         assert abs(residuals["own4"]) < 0.01
-    slow, _ = folder_settle.settle(settle_columns(0.6e-9), 1.2)
-    assert slow == pytest.approx(2 * 0.3e-9 * np.log(40 / 3), rel=0.02)
+    columns, edge = settle_columns(0.6e-9)
+    slow, _ = folder_settle.settle(columns, edge, 32, 1.2)
+    assert slow == pytest.approx(2 * 0.3e-9 * np.log(40 / 2), rel=0.02)
 
 
-def test_folder_settling_needs_the_bias_ready():
+def test_folder_settling_slope_follows_the_held_input():
     from bilfold import folder_settle
+    # the same final current over a held input twice as far from the crossing is half the
+    # slope, so the quarter-LSB band is half as wide and settling takes longer
+    near, edge = settle_columns(0.3e-9, held_lsb=1.0)
+    far, _ = settle_columns(0.3e-9, held_lsb=2.0)
+    for output in folder_settle.OUTPUTS:
+        far[f"i(vsense_{output}p)"] = near[f"i(vsense_{output}p)"]
+        far[f"i(vsense_{output}n)"] = near[f"i(vsense_{output}n)"]
+    quick, _ = folder_settle.settle(near, edge, 32, 1.2)
+    slow, _ = folder_settle.settle(far, edge, 32, 1.2)
+    assert quick == pytest.approx(0.3e-9 * np.log(40 / 2), rel=0.02)
+    assert slow == pytest.approx(0.3e-9 * np.log(40 / 1), rel=0.02)
+
+
+def test_folder_settling_needs_the_bias_ready_and_a_sane_hold():
+    from bilfold import folder_settle
+    columns, edge = settle_columns(0.3e-9, ready=0.0)
     with pytest.raises(measure.RecordError, match="not ready"):
-        folder_settle.settle(settle_columns(0.3e-9, ready=0.0), 1.2)
+        folder_settle.settle(columns, edge, 32, 1.2)
+    columns, edge = settle_columns(0.3e-9, held_lsb=9.0)
+    with pytest.raises(measure.RecordError, match="far from crossing"):
+        folder_settle.settle(columns, edge, 32, 1.2)
