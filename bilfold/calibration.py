@@ -36,8 +36,8 @@ def calibration_deck(corner, ramp=RAMP):
         spice.LADDER,
         spice.BIAS,
         "xclock clk track bottom strobe dclk vdd 0 clock_generator",
-        "xreplica t40 t24 t32 vbn_pre vbn_tail rpp rpn vdd 0 replica",
-        "xcmpr rpp rpn strobe vbn_cmp rep repb vdd 0 comparator",
+        "xreplica t40 t24 t32 vbn_pre vbp_pre vbn_tail rpp rpn vdd 0 replica",
+        "xcmpr rpp rpn strobe vbn_pre rep repb vdd 0 replica_comparator",
         "* the fine and coarse decisions are idle in this bench",
         "vidle idle 0 0",
         *[f"ridle_{net} {net} idle 1" for net in idle.split()],
@@ -90,8 +90,9 @@ SWEEP_TOP = 0.3
 
 
 def range_deck(corner, code):
-    """The replica's input swept slowly about tap 32 at a fixed trim code, into a comparator
-    held in reset; the sweep starts once the bias has settled."""
+    """The replica's input swept slowly about tap 32 at a fixed trim code, into its comparator
+    held in reset; the sweep starts once the bias has settled. The ammeters read the pair's
+    own drain currents, I(a) and I(b), in the comparator's ratio loads."""
     trims = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
     return "\n".join([
         f"linear range of the replica at trim code {code}",
@@ -104,11 +105,11 @@ def range_deck(corner, code):
         f"vd vd 0 pwl(0 0 {spice.SETTLE} 0 {spice.SETTLE + SWEEP} {SWEEP_TOP})",
         "ein40 in40 0 vol='v(t32) + v(vd)/2'",
         "ein24 in24 0 vol='v(t32) - v(vd)/2'",
-        "xreplica in40 in24 t32 vbn_pre vbn_tail mirror_p mirror_n vdd 0 replica",
+        "xreplica in40 in24 t32 vbn_pre vbp_pre vbn_tail mirror_p mirror_n vdd 0 replica",
         "vsink_p comparator_p mirror_p 0",
         "vsink_n comparator_n mirror_n 0",
         "vstrobe strobe 0 0",
-        "xcmpr comparator_p comparator_n strobe vbn_cmp rep repb vdd 0 comparator",
+        "xcmpr comparator_p comparator_n strobe vbn_pre rep repb vdd 0 replica_comparator",
         ".control",
         f"tran 1n {spice.SETTLE + SWEEP}",
         "set wr_singlescale",
@@ -120,10 +121,11 @@ def range_deck(corner, code):
 
 
 def range_ratio(columns):
-    """Linear range (twice the input at which the pair reaches 90%) over the fold spacing."""
+    """Linear range (twice the input at which the pair reaches 90%, I(a) = 0.95 (I(a) + I(b)))
+    over the fold spacing."""
     after = columns["time"] > spice.SETTLE
     vd = columns["v(vd)"][after]
-    difference = (columns["i(vsink_p)"] - columns["i(vsink_n)"])[after]
+    difference = (0.05 * columns["i(vsink_p)"] - 0.95 * columns["i(vsink_n)"])[after]
     points, slopes = measure.crossings(vd, difference)
     rising = points[slopes > 0]
     if len(rising) != 1:

@@ -35,11 +35,11 @@ def sweep_deck(corner):
         *[trim_source(bit) for bit in range(5)],
         spice.LADDER,
         spice.BIAS,
-        "xreplica t40 t24 t32 vbn_pre vbn_tail mirror_p mirror_n vdd 0 replica",
+        "xreplica t40 t24 t32 vbn_pre vbp_pre vbn_tail mirror_p mirror_n vdd 0 replica",
         "vsink_p comparator_p mirror_p 0",
         "vsink_n comparator_n mirror_n 0",
         "vstrobe strobe 0 0",
-        "xcmpr comparator_p comparator_n strobe vbn_cmp rep repb vdd 0 comparator",
+        "xcmpr comparator_p comparator_n strobe vbn_pre rep repb vdd 0 replica_comparator",
         ".control",
         f"tran 1n {spice.SETTLE + len(CODES) * STEP:.4e}",
         "set wr_singlescale",
@@ -51,7 +51,7 @@ def sweep_deck(corner):
 
 
 def flip_code(differences):
-    """Code at which I(outp) - I(outn) changes sign, interpolated; None when it never does."""
+    """Code at which 0.05 I(a) - 0.95 I(b) changes sign, interpolated; None when it never does."""
     points, _ = measure.crossings(np.arange(len(differences)), differences)
     return float(points[0]) if len(points) == 1 else None
 
@@ -77,8 +77,9 @@ def record(run_folder, output):
         rows.append(f"{corner:<10} {float(figures['difference_ua_code0']):>12.3f} "
                     f"{float(figures['difference_ua_code31']):>13.3f} {flip:>10} "
                     f"{'yes' if figures['target_inside_span'] == '1' else 'no':>12}")
-    rows += ["", "The difference is I(outp) - I(outn) at the replica comparator: positive while the pair is",
-             "above 90% of full scale at half the fold spacing, so the search keeps the bit."]
+    rows += ["", "The difference is 0.05 I(a) - 0.95 I(b) of the pair's drain currents into the replica",
+             "comparator: positive while the pair is above 90% of full scale at half the fold spacing,",
+             "so the search keeps the bit."]
     Path(output).write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
     return status
@@ -97,7 +98,7 @@ def main():
     except measure.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    difference = columns["i(vsink_p)"] - columns["i(vsink_n)"]
+    difference = 0.05 * columns["i(vsink_p)"] - 0.95 * columns["i(vsink_n)"]
     differences = np.interp(sample_times(), columns["time"], difference)
     flip = flip_code(differences)
     for code in CODES:

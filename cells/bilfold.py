@@ -95,7 +95,7 @@ def netlist(fine_path=False):
             "",
             "* replica and its comparator",
             "xreplica t40 t24 t32 vbn_pre vbp_pre vbn_tail rpp rpn vdd vss replica",
-            "xcmpr rpp rpn strobe vbn_cmp rep repb vdd vss comparator",
+            "xcmpr rpp rpn strobe vbn_pre rep repb vdd vss replica_comparator",
         ]
     lines.append(".ends bilfold_fine_path" if fine_path else ".ends bilfold")
     return "\n".join(lines) + "\n"
