@@ -7,17 +7,7 @@ vmeter_supply vdd vdd_replica 0
 vrt vrt 0 pwl(0 0 100n 1.05)
 vrb vrb 0 pwl(0 0 100n 0.55)
 xladder vrt vrb t_m8 t_m4 t0 t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 t64 t68 t72 vdd 0 reference_ladder
-xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre_bias vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
-
-* preamp bias from a bench stand-in for the constant-gm reference, as in folder_settle.sp:
-* 10 uA an n1 unit and 5 uA a pb unit at 27 C, rising as absolute temperature
-bptat ptat 0 v='0.4*(temper+273.15)/300.15'
-xrptat ptat ptat_sense 0 rppd w=1u l=38.7u
-vptat ptat_sense 0 0
-fpre vdd vbn_pre vptat {10u/(0.4/10.05k)}
-xpre_unit vbn_pre vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.36p as=0.36p pd=4.36u ps=4.36u
-fbleed vbp_pre 0 vptat {5u/(0.4/10.05k)}
-xbleed_unit vbp_pre vbp_pre vdd vdd sg13_lv_pmos w=2u l=1u ad=0.36p as=0.36p pd=4.36u ps=4.36u
+xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * clock from a 50 ohm source
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
@@ -34,16 +24,16 @@ vtrim3 trim3 0 pulse(0 {vdd} 722.5n 50p 50p 319.9n 640n 2)
 vtrim4 trim4 0 pwl(0 0 1042.5n 0 1042.55n {vdd})
 
 * the replica into its comparator through ammeters
-* from 1.8 us a current ramp at inn, -5 to 5 uA over 3 us, finds the compare stage's offset
+* from 1.8 us a current ramp at inn, -5 to 5 uA over 1 us, finds the compare stage's offset
 xdut t40 t24 t32 vbn_pre vbp_pre vbn_tail outp outn vdd_replica 0 replica
 vmeter_a cmp_p outp 0
 vmeter_b cmp_n outn 0
-iinject cmp_n 0 pwl(0 0 1.78u 0 1.8u -5u 4.8u 5u)
+iinject cmp_n 0 pwl(0 0 1.78u 0 1.8u -5u 2.8u 5u)
 xcmp cmp_p cmp_n strobe vbn_pre out outb vdd_replica 0 replica_comparator
 
 .control
 save v(vdd) v(out) v(cmp_p) v(cmp_n) i(vmeter_a) i(vmeter_b) i(vmeter_supply)
-tran 0.1n 4.8u
+tran 0.1n 2.8u
 let half = vecmax(v(vdd)) / 2
 
 * one sample a code of the settled currents and inputs, and of the search's decision.

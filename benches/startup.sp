@@ -19,7 +19,7 @@ xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum
 
 * converter loads
 vtail_drain tail_drain 0 pwl(0 0 100n 0.3)
-xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=169 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=225 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=225 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 vsum_drain sum_drain 0 pwl(0 0 100n {vdd-0.2})
@@ -28,7 +28,7 @@ vcg_drain cg_drain 0 pwl(0 0 100n 0.5)
 xcg_load cg_drain vbp_cg sum_drain rail sg13_lv_pmos w=8u l=0.13u m=20 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vcmp_source cmp_source 0 pwl(0 0 100n 0.45)
 vcmp_drain cmp_drain 0 pwl(0 0 100n 0.9)
-xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=32u l=0.5u ng=4 m=42 ad=2.9p as=4.3p pd=19u ps=28u
+xcmp_load cmp_drain vbn_cmp cmp_source 0 sg13_lv_nmos w=32u l=0.5u ng=4 m=40 ad=2.9p as=4.3p pd=19u ps=28u
 vbleed_drain bleed_drain 0 pwl(0 0 100n {vdd-0.25})
 xbleed_load bleed_drain vbp_pre rail rail sg13_lv_pmos w=2u l=1u m=167 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
