@@ -3,7 +3,7 @@ GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep mismatch crossed clean
+.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed clean
 
 all: rtl cells
 
@@ -44,6 +44,13 @@ mismatch: deps all
 	-signoff sim signoff/bilfold.toml mismatch --corner typ --samples 20 -j $$(nproc) --out build/mismatch
 	$(PYTHON) -m bilfold.mismatch --record build/mismatch/spec/mismatch doc/mismatch.txt
 	cat doc/mismatch.txt
+
+# the calibration bench over 8 fixed-seed draws at slow_cold, where one trim code is smallest,
+# recorded in doc/calibration_draws.txt with any draw that failed
+calibration-draws: deps all
+	-signoff sim signoff/bilfold.toml calibration --corner slow_cold --samples 8 -j $$(nproc) --out build/calibration_draws
+	$(PYTHON) -m bilfold.calibration --record build/calibration_draws/spec/calibration doc/calibration_draws.txt
+	cat doc/calibration_draws.txt
 
 # every block's shortest bench, the dnl and calibration benches at the crossed corners that the
 # specification's ranges allow (benches/crossed.toml), outside the sign-off

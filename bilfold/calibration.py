@@ -1,5 +1,6 @@
 """Calibration bench: bias, replica, comparator and trim search from a supply ramp."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -133,7 +134,43 @@ def range_ratio(columns):
     return float(2 * rising[0] / FOLD_SPACING), float(rising[0])
 
 
-def main():
+RECORDED = ["final_code", "settle_clocks", "range_ratio"]
+
+
+def record(runs, target):
+    """One line a draw from the run folders of a sampled calibration run, failures with their
+    reason, and the range of each figure over the draws that finished."""
+    folders = measure.sample_folders(runs)
+    lines, finished = ["draw " + " ".join(f"{name:>13}" for name in RECORDED)], []
+    for folder in folders:
+        log = folder / "command.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        values = dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+        number = folder.name.rsplit("_", 1)[1]
+        if all(name in values for name in RECORDED):
+            lines.append(f"{number:>4} " + " ".join(f"{float(values[name]):>13.4g}" for name in RECORDED))
+            finished.append(values)
+        else:
+            errors = re.findall(r"^error: (.*)$", text, re.MULTILINE)
+            lines.append(f"{number:>4} failed: {errors[-1] if errors else 'no figures printed'}")
+    for name in RECORDED:
+        if finished:
+            numbers = [float(values[name]) for values in finished]
+            lines.append(f"{name} over {len(finished)} of {len(folders)} draws: {min(numbers):.4g} to {max(numbers):.4g}")
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) == 4 and argv[1] == "--record":
+        try:
+            record(argv[2], argv[3])
+        except measure.RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print("usage: python3 -m bilfold.calibration [--record RUNS FILE]", file=sys.stderr)
+        return 2
     try:
         corner = spice.Corner()
         spice.run(corner, "calibration", calibration_deck(corner))
@@ -153,4 +190,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -31,6 +31,14 @@ def read_wrdata(path, names=None):
     return columns
 
 
+def sample_folders(runs):
+    """Run folders of a sampled signoff run, in the order of their sample numbers."""
+    folders = sorted(Path(runs).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise RecordError(f"{runs}: no sample folders")
+    return folders
+
+
 def edges(time, signal, threshold, falling=True):
     """Times at which signal crosses threshold in one direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)

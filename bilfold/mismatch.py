@@ -125,9 +125,7 @@ def draw():
 def record(runs, target):
     """One line a draw from the run folders of a sampled run, failures with their reason, and
     the worst figures over the draws that converted."""
-    folders = sorted(Path(runs).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not folders:
-        raise measure.RecordError(f"{runs}: no sample folders")
+    folders = measure.sample_folders(runs)
     names = ["inl_lsb", "dnl_lsb", "missing_codes", "fine_inl_lsb", "fine_dnl_lsb", "fine_missing_codes",
              "offset_sigma_ua", "min_slope_ua_per_lsb"]
     rows, good = [], []

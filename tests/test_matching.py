@@ -205,3 +205,23 @@ def test_folder_settling_needs_the_bias_ready_and_a_sane_hold():
     columns, edge = settle_columns(0.3e-9, held_lsb=9.0)
     with pytest.raises(measure.RecordError, match="far from crossing"):
         folder_settle.settle(columns, edge, 32, 1.2)
+
+
+def test_calibration_record_lists_failures_and_ranges_in_either_order(tmp_path):
+    from bilfold import calibration
+    for order, ratios in enumerate(([0.93, 1.04], [1.04, 0.93])):
+        runs = tmp_path / f"order{order}"
+        for sample, ratio in enumerate(ratios + [None], start=1):
+            folder = runs / f"slow_cold_sample_{sample}"
+            folder.mkdir(parents=True)
+            if ratio is None:
+                (folder / "command.log").write_text("error: the search never raises done\n")
+            else:
+                (folder / "command.log").write_text(f"settle_clocks = 28\nfinal_code = {17 + sample}\nrange_ratio = {ratio}\n")
+        target = tmp_path / f"record{order}.txt"
+        calibration.record(runs, target)
+        text = target.read_text()
+        assert "range_ratio over 2 of 3 draws: 0.93 to 1.04" in text
+        assert "failed: the search never raises done" in text
+    with pytest.raises(measure.RecordError):
+        calibration.record(tmp_path / "empty", tmp_path / "out.txt")
