@@ -134,6 +134,14 @@ def range_ratio(columns):
     return float(2 * rising[0] / FOLD_SPACING), float(rising[0])
 
 
+def searched_code(corner):
+    """The code that the trim search finds at this corner after a 100 ns supply ramp."""
+    spice.run(corner, "calibration", calibration_deck(corner, ramp=100e-9))
+    columns = measure.read_wrdata(corner.directory / "calibration.txt",
+                                  ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"] + TRIM_BITS)
+    return settle(columns, corner.vdd)["final_code"]
+
+
 RECORDED = ["final_code", "settle_clocks", "range_ratio"]
 
 
@@ -161,13 +169,9 @@ def record(runs, target):
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "--record":
-        try:
-            record(argv[2], argv[3])
-        except measure.RecordError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        return 0
+    recorded = measure.record_command(argv, record)
+    if recorded is not None:
+        return recorded
     if len(argv) != 1:
         print("usage: python3 -m bilfold.calibration [--record RUNS FILE]", file=sys.stderr)
         return 2

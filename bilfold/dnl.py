@@ -98,11 +98,7 @@ def transitions(vd, fine_currents, offset):
 def main():
     try:
         corner = spice.Corner()
-        spice.run(corner, "calibration", calibration.calibration_deck(corner, ramp=100e-9))
-        columns = measure.read_wrdata(corner.directory / "calibration.txt",
-                                      ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"]
-                                      + calibration.TRIM_BITS)
-        code = calibration.settle(columns, corner.vdd)["final_code"]
+        code = calibration.searched_code(corner)
         offset = comparator_offset_ua(corner) * 1e-6
         (corner.directory / "fine_path.spice").write_text(top_level().netlist(fine_path=True))
         spice.run(corner, "sweep", sweep_deck(corner, code))

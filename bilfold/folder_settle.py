@@ -18,7 +18,7 @@ LSB = 0.0125
 AMPLITUDE = 0.4
 FREQUENCY = 59 / 128 * 200e6
 CROSSINGS = (16, 32, 48)
-SETTLE = 400e-9
+SETTLE = 700e-9
 CYCLES_BEFORE = 4
 HALF = 2.5e-9
 EDGE = 50e-12
@@ -117,11 +117,7 @@ def main():
     figures = {}
     try:
         corner = spice.Corner()
-        spice.run(corner, "calibration", calibration.calibration_deck(corner, ramp=100e-9))
-        columns = measure.read_wrdata(corner.directory / "calibration.txt",
-                                      ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"]
-                                      + calibration.TRIM_BITS)
-        code = calibration.settle(columns, corner.vdd)["final_code"]
+        code = calibration.searched_code(corner)
         figures["trim_code"] = code
         edges = hold_edges()
         spice.run(corner, "settle", deck(corner, code, edges))

@@ -1,5 +1,6 @@
 """Figures from simulation records: codes, ramp steps, DNL, SNDR and power."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,19 @@ def read_wrdata(path, names=None):
         if name not in columns:
             raise RecordError(f"{path}: no column {name}")
     return columns
+
+
+def record_command(argv, record):
+    """Runs a `--record RUNS FILE` command line through record and gives its exit status, or
+    None for any other command line."""
+    if len(argv) != 4 or argv[1] != "--record":
+        return None
+    try:
+        record(argv[2], argv[3])
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def sample_folders(runs):

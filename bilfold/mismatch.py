@@ -148,13 +148,9 @@ def record(runs, target):
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "--record":
-        try:
-            record(argv[2], argv[3])
-        except measure.RecordError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        return 0
+    recorded = measure.record_command(argv, record)
+    if recorded is not None:
+        return recorded
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
         return 2

@@ -243,7 +243,7 @@ xready_tail ready_tail vbn_master vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.85p a
 xdelay_reset ready_delay senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, recharges while the latch is set
 xdelay_switch ready_delay senseb delay_source vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
 xdelay_sink delay_source vbn_master vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two master units, 1.3 uA
-xdelay_cap ready_delay vss cap_cmim w=10u l=10u $ 150 fF
+xdelay_cap ready_delay vss cap_cmim w=25u l=25u $ 0.94 pF, so that ready waits out a supply that still rises after the references start
 xdelay_inv_n settled ready_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xdelay_inv_p settled ready_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xready_nand_p1 readyb ready_compare vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate

@@ -314,6 +314,25 @@ Slow ready after the DAC was doubled.
   Open: vbn_tail settles to 1% in 40 ns at slow_hot after a trim change and vbp_sum in 50 to
   67 ns, and the bias draws about 0.60 mA at typical against the plan's 0.45 mA.
 
+Calibration on a slowly rising supply.
+  With the constant-gm preamp bias, the calibration bench (supply ramped over 1 us, reset
+  released at 200 ns) ended at code 15 at fast_cold against a replica target near 27, so the
+  calibrated range was 0.80 to 0.85 of its target. Ready rose at 808 to 833 ns, with the supply
+  at about 82% of its final 1.32 V, and the search took its first decision while the supply
+  was still rising. The preamp current then still followed the supply (vbn_pre moved by 6 mV
+  after the supply stopped at 1 us, with the loop's time constant of about 40 ns), so the
+  replica's gain, and with it the MSB decision, was wrong. The same happened with the replica's
+  former mirror comparison and with the bias before its faster start (runs of the calibration
+  bench at the four corners on branches), so it is not the replica's. A 1 pF capacitor from
+  the constant-gm gate line to the supply, meant to make the PMOS gates follow the ramp, left
+  the code at 15 at fast_cold and cost 10 to 15 degrees of that loop's margin, so it was
+  removed. The ready delay's capacitor is now 0.94 pF in place of 150 fF, so that ready waits
+  out a supply that still rises after the references have started. Ready now comes 420, 536,
+  571 and 329 ns after the supply reaches 90% (typical, slow_hot, slow_cold, fast_cold), and
+  the whole-converter records start at the 175th clock edge. Open: a supply that takes longer
+  than about 1 us to rise is not covered, and the start-up is again longer than the plan's
+  400 ns.
+
 Track-and-hold.
   The 120 ps bottom pulse did not reach the plate switches through 1u x 2u receivers, fixed
   with larger receivers and a 12u driver. The switch gate took more than 300 ps to fall

@@ -91,3 +91,99 @@ still open is listed in ``signoff/pending``.
      - moderate
      - The taps have no decoupling capacitor.
      - ``ramp`` prints the largest tap error at the strobe (``tap_error_lsb``), ``dnl``.
+
+Review of the first cut and of the second revision
+--------------------------------------------------
+
+The first cut was then run with mismatch and at a crossed corner, outside the sign-off, and
+the revised plan was reviewed again by reading, from the side of matching, speed and power.
+Findings 11 to 20 come from those runs and that reading. Cases R1 to R3 come from a second
+reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Random offsets never simulated. Four draws of the first cut's fine path gave an INL of
+       1.5 to 2.3 LSB and up to 8 missing codes.
+     - serious
+     - Fold current 100 uA, 0.8 um2 mirror units, 16 um2 preamp inputs, a comparator gain
+       stage. The matching rows measure each contributor against the plan's budget.
+     - ``matching`` rows ``preamp_match``, ``folder_match``, ``comparator_match`` (20 draws);
+       ``make mismatch`` (``doc/mismatch.txt``). The model's INL is still to come.
+   * - 12
+     - Comparator offset unresolved: half of the draws fell outside +/-5 uA.
+     - serious
+     - Gain stage of 3.0 to 3.85 ahead of the latch. The bench ramps over +/-10 uA and a draw
+       outside it fails its measure.
+     - ``comparator_match`` (0.98 uA, 0.07 LSB over 20 draws), ``comparator`` at every corner.
+   * - 13
+     - Trim search random under mismatch (codes 0 to 31 in four draws).
+     - serious
+     - The replica's pair drives rppd loads of 1 to 19 in its own compare stage, so no MOS
+       mirror stands in the comparison.
+     - ``calibration_range_draws`` (8 draws at typical), ``make calibration-draws`` at slow_cold.
+   * - 14
+     - Folds collapsed at ff, 1.08 V, 110 C, because the weak-inversion preamps' gain fell as 1/T.
+     - serious
+     - Preamps biased from a constant-gm reference with bleed sources.
+     - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes;
+       ``calibration_code`` at every corner.
+   * - 15
+     - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
+     - serious
+     - Records start at the 110th clock edge once the bias is ready sooner. Matching draws
+       are short block runs.
+     - The README's measured CI time.
+   * - 16
+     - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).
+     - serious
+     - nm2 units at 100 uA and 13 to 14 uA/LSB. Larger units and more current were tried and
+       recorded. The per-channel trim of the plan is the fallback.
+     - ``folder_match`` (open, listed in ``signoff/pending``).
+   * - 17
+     - The enlarged mirror misses 2.0 ns at slow_hot with a bin 59 input.
+     - serious
+     - The settling bench is now driven by a bin 59 sine and judged against the final
+       response to the held input. The schematic does not yet settle within the hold.
+     - ``folder_extracted`` at every corner (open, listed).
+   * - 18
+     - Preamp inputs leave saturation at slow_hot under a constant-gm bias.
+     - serious
+     - PMOS bleed sources keep the loads' drop near 0.2 V. The inputs at n = 64 keep 0.17 V at
+       slow_hot.
+     - ``dnl`` codes 1 to 5 and 58 to 62 at slow_hot; ``make crossed``.
+   * - 19
+     - The replica comparison could not hold one trim code through separate mirrors.
+     - serious
+     - Ratio of rppd loads and a compare stage with a gain near 8 ahead of its latch.
+     - ``replica`` bench; ``calibration_range_draws``; ``make calibration-draws``.
+   * - 20
+     - The CI budget did not close with the long decks and the planned draws.
+     - serious
+     - Short draws, shorter records, long decks first.
+     - The README's measured CI time.
+   * - R1
+     - The interpolator mirror cannot meet a 100 ps pole and a 0.2 LSB static error at once.
+     - serious
+     - Fold current doubled and more, mirror pole relaxed toward 300 ps, contributors budgeted
+       and measured apart.
+     - ``folder_match`` and ``preamp_match`` (open), ``make mismatch``.
+   * - R2
+     - The settling bench let the folder settle during track, before its timer started.
+     - serious
+     - The bench now holds a full-scale bin 59 sine that passes each crossing at the hold
+       edge and times settling from that edge.
+     - ``folder_extracted`` (open on the schematic, listed).
+   * - R3
+     - The replica comparator's random offset used up the 10% calibration window.
+     - serious
+     - Mirror-free comparison through a 1 to 19 resistor ratio with its own compare stage,
+       whose offset is about 0.2 code at typical.
+     - ``calibration_range_draws``, ``make calibration-draws``.
