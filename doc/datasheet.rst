@@ -101,7 +101,8 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
 Performance
 -----------
 
-Converter figures, whole converter or fine path on transistors:
+Converter figures, whole converter or fine path on transistors (schematic, ``signoff sim``;
+the conditions of each run are those of the README's results table):
 
 .. list-table::
    :header-rows: 1
@@ -115,59 +116,59 @@ Converter figures, whole converter or fine path on transistors:
      - Bench
    * - SNDR
      - 128 samples, bin 5, -0.5 dBFS
-     - 37.0 dB
-     -
-     -
-     -
+     - 37.1 dB
+     - 
+     - 
+     - 
      - sine
    * - Power
      - 200 MS/s, with 0.48 mW budgeted for the logic
-     - 8.64 mW
-     -
-     -
-     -
+     - 15.27 mW
+     - 
+     - 
+     - 
      - sine
    * - DNL, codes 1 to 62
-     - calibrated trim
-     - 0.033 LSB
-     - 0.135 LSB
-     - 0.039 LSB
-     - 0.025 LSB
+     - searched trim
+     - 0.034 LSB
+     - 0.101 LSB
+     - 0.036 LSB
+     - 0.035 LSB
      - dnl
    * - Trim code after the search
      - 1 us supply ramp
-     - 18
-     - 0
-     - 25
+     - 21
+     - 9
+     - 23
      - 23
      - calibration
    * - Replica linear range / fold spacing
      - final code
+     - 0.996
+     - 1.012
      - 0.994
-     - 1.026
-     - 0.991
-     - 0.933
+     - 0.935
      - calibration
    * - Calibration time
      - from the later of reset release and ready
-     - 33 clocks
-     - 33 clocks
+     - 28 clocks
+     - 28 clocks
      - 28 clocks
      - 28 clocks
      - calibration
    * - Smallest fine-signal slope at a crossing
-     - calibrated trim
-     - 5.1 uA/LSB
-     - 2.2 uA/LSB
-     - 5.1 uA/LSB
+     - searched trim
+     - 13.3 uA/LSB
      - 7.2 uA/LSB
+     - 12.1 uA/LSB
+     - 17.7 uA/LSB
      - dnl
    * - Folder settling to 1/4 LSB
-     - step of 28 LSB, trim code 16
-     - 1.29 ns
-     - 2.16 ns
-     - 1.53 ns
-     - 1.08 ns
+     - bin 59 sine held one LSB past a crossing
+     - 2.49 ns
+     - 2.49 ns
+     - 2.50 ns
+     - 2.27 ns
      - folder_extracted
 
 Block figures:
@@ -205,32 +206,39 @@ Block figures:
      - track_hold
    * - comparator
      - decision time, 5 uA
-     - 0.36 ns
+     - 0.35 ns
      - 0.57 ns
-     - 0.58 ns
-     - 0.25 ns
-     - comparator
-   * - comparator
-     - systematic offset
-     - 0.002 uA
-     - 0.003 uA
-     - 0.002 uA
-     - 0.003 uA
+     - 0.56 ns
+     - 0.24 ns
      - comparator
    * - comparator
      - lowest held output, 0.3 to 1.7 uA lead (project's row: 0.9 of vdd)
-     - 0.995
-     - 0.996
      - 0.997
-     - 0.995
+     - 0.997
+     - 0.997
+     - 0.996
      - comparator
    * - comparator
      - kickback at the input
-     - 4.2 mV
+     - 5.3 mV
      - 3.9 mV
-     - 2.3 mV
-     - 6.1 mV
+     - 4.1 mV
+     - 6.8 mV
      - comparator
+   * - comparator
+     - supply current while toggling
+     - 72 uA
+     - 65 uA
+     - 62 uA
+     - 82 uA
+     - comparator
+   * - replica
+     - target code of the comparison
+     - 21.3
+     - 8.6
+     - 23.5
+     - 26.9
+     - replica
    * - bias
      - master current
      - 40.0 uA
@@ -239,38 +247,38 @@ Block figures:
      - 44.7 uA
      - bias
    * - bias
-     - start-up from a 100 ns supply ramp
-     - 63 ns
-     - 167 ns
-     - 140 ns
-     - 27 ns
+     - preamp unit current (n1)
+     - 10.0 uA
+     - 11.1 uA
+     - 8.2 uA
+     - 10.4 uA
+     - bias
+   * - bias
+     - start-up, master / constant-gm, from a 100 ns supply ramp
+     - 93 / 133 ns
+     - 112 / 116 ns
+     - 158 / 166 ns
+     - 76 / 98 ns
      - startup
    * - bias
-     - phase margin of the worse loop
-     - 71.8 deg
-     - 80.9 deg
-     - 76.1 deg
-     - 67.9 deg
+     - phase margin of the worst of three loops
+     - 67 deg
+     - 78 deg
+     - 72 deg
+     - 62 deg
      - stability
-   * - bias
-     - own supply current
-     - 347 uA
-     - 306 uA
-     - 302 uA
-     - 396 uA
-     - bias
 
-The comparator's random offset was estimated outside the sign-off runs from 20 mismatch
-samples at typical: 1.7 uA sigma, about 0.35 LSB at the typical slope. It is the largest
-known static error and is the first input of the model.
+Over 20 fixed-seed draws at typical (bench ``matching``), the comparator's random offset is
+0.98 uA sigma, 0.073 LSB through the fine slope, the crossing of preamp 32 has a sigma of
+0.188 LSB and that of F0 against its preamp 0.338 LSB, against 0.12 and 0.20 LSB in the
+matching budget.
 
 Plots
 -----
 
 The plots are drawn by ``python3 -m bilfold.plots`` from the ``signoff sim`` runs of the
 bench named in each caption (schematic), and by ``python3 -m bilfold.spectrum`` for the
-spectrum. The spectrum comes from the sine run at typical with gear integration, before the
-decks with the logic moved to the trapezoidal rule; the dnl plots come from runs after it.
+spectrum. They come from the first cut and are not redrawn for the second revision yet.
 
 .. figure:: sine_spectrum.png
 

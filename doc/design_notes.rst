@@ -314,6 +314,22 @@ Slow ready after the DAC was doubled.
   Open: vbn_tail settles to 1% in 40 ns at slow_hot after a trim change and vbp_sum in 50 to
   67 ns, and the bias draws about 0.60 mA at typical against the plan's 0.45 mA.
 
+Replica comparison without mirrors.
+  The first cut compared the replica's pair through PMOS mirrors of 20 and 19 units and NMOS
+  output mirrors into a fine comparator, whose errors were many trim codes. The pair's drains
+  now feed rppd loads in the ratio 1 to 19 (1.7 kohm, w=8u l=52u, and 32 kohm, w=2u l=249.2u)
+  inside replica_comparator, which drop equally when I(a) = 0.95 (I(a) + I(b)); the ratio
+  simulates to 19.003 to 19.013 over 0 to 110 C. Because I(b) is only 5% of It, a ratio error
+  reaches I(a) divided by 20. A static NMOS pair with a gain near 8 (30 kohm loads) drives a
+  strobed latch and the fine comparators' output latch. The short fold device on side b runs
+  in weak inversion and its current moved from 4.3 to 3.1 uA as its drain went from 1.10 to
+  0.84 V, so the loads drop 0.2 V at the null, as the folders' summing nodes do. Latch
+  kickback leaves a few mV on the 32 kohm side, read as an offset of about -3 mV (0.2 code)
+  just before the strobe. The replica bench puts the target at code 21.3, 8.6, 23.5 and 26.9
+  (typical, slow_hot, slow_cold, fast_cold), so fast_cold lies above the plan's 25 and typical
+  above its 16. Over 8 fixed-seed draws at typical the calibrated range was 0.928 to 1.051
+  (codes 17 to 24).
+
 Calibration on a slowly rising supply.
   With the constant-gm preamp bias, the calibration bench (supply ramped over 1 us, reset
   released at 200 ns) ended at code 15 at fast_cold against a replica target near 27, so the

@@ -15,18 +15,18 @@ vinp, vinn --50 ohm--> track_hold --> preamp x20 --> folder x4 (with mirrors) --
                                           |                                                                 +--> encoder --> code[5:0], over, under
                                           +-- preamps at 8, 24, 40, 56 --> coarse_pair x4 --> comparator x4 --+
 vrt, vrb --> reference_ladder --> taps for the preamps and the replica
-replica (preamp and pair) --> comparator --> trim_search --> trim[4:0] --> bias (V/R reference, start-up, trim DAC)
+replica (preamp and pair) --> replica_comparator --> trim_search --> trim[4:0] --> bias (V/R and constant-gm references, trim DAC)
 clk --50 ohm--> clock_generator --> sampling phases, comparator strobe, digital clock
 ```
 
 ## Results
 
 Every figure below is from the schematic (transistors, with junction areas and estimated wire
-loads) in ngspice 45, run through `signoff sim` on this tree, one bench and one corner a
-command; the whole `signoff run` of `make check` was not run to its end on this tree. No layout is drawn yet, and the
-Python model is not built yet, so no figure comes from an extracted layout or the model. The
-limits are the specification's (`signoff/bilfold.limits.toml`), except the trim-code row, which
-is the project's own.
+loads) in ngspice 45, run through `signoff sim` on this tree, several benches and corners a
+command on 8 cores; the whole `signoff run` of `make check` was started on a clean clone at
+the end of this work (see Simulation time). No layout is drawn yet, and the Python model is
+not built yet, so no figure comes from an extracted layout or the model. The limits are the
+specification's (`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -35,31 +35,48 @@ is the project's own.
 | Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
 | Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
 | Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.039 | 0.040 | `ramp` |
-| DNL, codes 1 to 62 | 0.7 LSB | 0.033 | 0.135 | 0.039 | 0.025 | `dnl`, fine path at the corner's trim |
+| DNL, codes 1 to 62 | 0.7 LSB | 0.034 | 0.101 | 0.036 | 0.035 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
-| Calibration settling | 40 clocks | 33 | 33 | 28 | 28 | `calibration`, 1 us supply ramp |
-| Replica linear range / target | 0.9 to 1.1 | 0.994 | 1.026 | 0.991 | 0.933 | `calibration` |
-| Final trim code (project's row) | 2 to 29 | 18 | 0 (open) | 25 | 23 | `calibration` |
-| Bias start-up | 1000 ns | 63 | 167 | 140 | 27 | `startup` |
-| Bias phase margin | 45 degrees | 71.8 | 80.9 | 76.1 | 67.9 | `stability` |
-| Folder settling, schematic | 2.0 ns (for the extracted folder) | 1.29 | 2.16 (open) | 1.53 | 1.08 | `folder_extracted` |
-| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.0 | | | | `sine`, whole converter with its logic |
-| Power at 200 MS/s | 16 mW at typ | 8.64 | | | | `sine` |
+| Calibration settling | 40 clocks | 28 | 28 | 28 | 28 | `calibration`, 1 us supply ramp |
+| Replica linear range / target | 0.9 to 1.1 | 0.996 | 1.012 | 0.994 | 0.935 | `calibration` |
+| Final trim code (project's row) | 2 to 29 | 21 | 9 | 23 | 23 | `calibration` |
+| Replica target code (plan: 6 to 25) | | 21.3 | 8.6 | 23.5 | 26.9 | `replica`, code sweep |
+| Bias start-up, master / constant-gm | 1000 ns | 93 / 133 | 112 / 116 | 158 / 166 | 76 / 98 | `startup` |
+| Bias ready after the supply at 90% | | 420 | 536 | 571 | 329 | `startup` |
+| Bias phase margin, worst loop | 45 degrees | 67 | 78 | 72 | 62 | `stability` (three loops) |
+| Comparator decision | 0.6 ns (plan) | 0.35 | 0.57 | 0.56 | 0.24 | `comparator` |
+| Folder settling, schematic, bin 59 | 2.0 ns (for the extracted folder) | 2.49 | 2.49 | 2.50 | 2.27 | `folder_extracted` (open) |
+| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
+| Power at 200 MS/s | 16 mW at typ | 15.27 | | | | `sine` |
 
-The ramp figures at typical come from a run after the comparator's output latch was
-changed (see the design notes), with gear integration; those at slow_hot, slow_cold and
-fast_cold from runs after that change with trapezoidal integration. The sine figures come
-from a run at typical after the comparator change, with gear integration.
+Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
+against the plan's matching budget, and the `calibration` bench over 8 draws:
 
-The power is the simulated supply and reference power (8.16 mW, of which 0.12 mW from the
+| Row | Limit | Sigma | First cut |
+|---|---|---|---|
+| Preamp 32 crossing, input referred | 0.12 LSB | 0.188 (open) | 0.197 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.338 (open) | 0.643 |
+| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 15 of 20 draws unresolved |
+| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
+| Fine slope at code 32 | | 14.1 uA/LSB mean | 5.3 uA/LSB |
+
+The ramp, sine and replica figures come from runs before the bias's ready delay was
+lengthened, with records starting at the 110th clock edge; the calibration, start-up and
+stability figures from runs after it; the DNL and settling figures from runs before the
+replica's new comparison, whose search then ended at codes 17, 4, 18 and 23. The folder
+settling bench reports 2.5 ns when the outputs are not within a quarter LSB of their final
+response by the end of the hold, which is the case at typical, slow_hot and slow_cold.
+
+The power is the simulated supply and reference power (14.79 mW, of which 0.12 mW from the
 references) plus the plan's 0.48 mW budget for the logic, which runs in Icarus and draws
-nothing in the simulation. Not built yet, and open in `signoff/pending`: INL over 20 draws,
-SNDR and SFDR in bin 59 and the model's agreement (all from the model), the extracted folder's
-settling and crossings, and the logic's bench, reset test and flow.
+nothing in the simulation. It meets the 16 mW limit but not the plan's aim of 14 mW. Not
+built yet, and open in `signoff/pending`: INL over 20 draws, SNDR and SFDR in bin 59 and the
+model's agreement (all from the model), the extracted folder's settling and crossings, and
+the logic's bench, reset test and flow.
 
 Rows that are not met, or not built yet, are listed in `signoff/pending` with their reasons.
-The attempts on the calibration code at slow_hot are in `doc/design_notes.rst`, and
-`doc/design_review.rst` maps each finding of the plan's review to the run that covers it.
+The attempts on the matching rows and the settling are in `doc/design_notes.rst`, and
+`doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
 
 ## Running
 
@@ -71,9 +88,17 @@ Python packages of `requirements.txt` first.
 | `make sine` | The converter's main job: the whole converter from reset, calibration, then 128 samples of a -0.5 dBFS sine in bin 5 at the typical corner. It prints SNDR and power and writes the spectrum to `build/sine/sine_spectrum.png`. |
 | `make check` | The tests: builds the logic and the generated netlists, runs the unit tests of the measurement code, runs `signoff run signoff/bilfold.toml` whole, and prints `signoff/pending`. CI (`.ci/run`) runs exactly this. |
 
-Other targets: `make replica-sweep` records the replica against every trim code at the four
-corners in `doc/replica_sweep.txt`, and `python3 -m bilfold.plots RUN/spec doc` redraws the
-datasheet's plots from a sign-off run folder.
+Other targets, none of them in CI:
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | The fine path's DC sweep and the sixteen comparators' offsets over 20 fixed-seed draws at typical, with the transistor-level INL, DNL and missing codes of each draw recorded in `doc/mismatch.txt`, failures too. |
+| `make calibration-draws` | The calibration bench over 8 fixed-seed draws at slow_cold, recorded in `doc/calibration_draws.txt`. |
+| `make crossed` | Every block's shortest bench and the dnl and calibration benches at the crossed corners of `benches/crossed.toml` (ff at 1.08 V and 110 C, ss at 1.32 V and 0 C, tt with the passives at wcs and at bcs). |
+| `make replica-sweep` | The replica against every trim code at the four corners, recorded in `doc/replica_sweep.txt`. |
+
+`python3 -m bilfold.plots RUN/spec doc` redraws the datasheet's plots from a sign-off run
+folder.
 
 Tools, all found on the machine rather than copied into the project: ngspice 45 with its
 co-simulation library for Icarus (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit under
@@ -87,27 +112,26 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 ## Simulation time
 
 Measured on this machine (8 cores, ngspice 45 with one thread a run), schematic, with
-`signoff sim` one bench and one corner a command, several commands at once:
+`signoff sim`, while eight to twelve other runs shared the cores:
 
 | Run | Simulated | Wall time | Conditions |
 |---|---|---|---|
-| `ramp`, typical | 1263 ns | 40.7 min | gear, trtol 7, 3 runs at once |
-| `ramp`, slow_hot, slow_cold, fast_cold | 1263 ns | 27.7, 29.8, 29.6 min | trapezoidal, trtol 7, 3 to 10 runs at once |
-| `sine`, typical | 1403 ns | 44.4 min | gear, trtol 7, 3 runs at once |
-| `dnl`, typical | 0.9 us search, 3.4 us sweep | 6.5 min | trapezoidal search, about 10 runs at once |
-| `calibration`, slow_cold | 1.7 us and the range sweep | 6.1 min | trapezoidal, about 10 runs at once |
+| `ramp`, typical | 1063 ns | 22.5 min | trapezoidal, stopped once at 120.7 ns and run again at trtol 3 |
+| `ramp`, slow_cold | 1063 ns | 17.6 min | trapezoidal, trtol 7 |
+| `ramp`, typical, before the bias started sooner | 1263 ns | about 30 min | trapezoidal, trtol 7 |
+| `sine`, typical | 1203 ns | about 42 min | trapezoidal, trtol 7 |
+| `calibration`, each corner | 1.7 us and the range sweep | 6 to 9 min | trapezoidal |
+| `matching`, one draw | 0.65 us of the fine path and the comparator bench | about 1 min | |
+| `folder_extracted`, each corner | the search, then about 0.5 us of folder 0 behind the track-and-hold | 4 to 10 min | |
 
-The aim of 15 minutes for each whole-converter transient on one core is not met: the ramp
-and sine decks take about 28 to 45 minutes. With ngspice's own trtol of 1 for decks with
-XSPICE devices they took 60 to 100 minutes, and the first CI run of the whole set did not
-finish within its 7200 s; the design notes give the profile. A whole `make check` was not
-run to its end on this tree, so its wall time on 8 cores is not measured; the longest runs
-(four ramps and the sine, in parallel) set it, estimated at about 50 minutes when no deck has
-to be run again. A deck with the logic that stops with a time step too small is run again
-at trtol 3 and then 1 (see the design notes), which adds the stopped part and a slower run to
-its time; in this session the ramp, sine and calibration decks at typical each stopped once
-with trapezoidal integration at trtol 7, so a whole `make check` can still take longer than
-the 7200 s that CI allows.
+The records now start at the 175th clock edge (1388 ns for the ramp, 1528 ns for the sine),
+because the bias's ready waits out a slowly rising supply; those decks were not timed alone.
+The aim of 20 minutes for each whole-converter transient on one core is therefore not shown
+to be met. A deck with the logic that stops with a time step too small is run again at
+trtol 3 and then 1, and each stopped log is kept. The stop seen in this work (the ramp at
+typical, 120.7 ns, 0.3 ns after a strobe edge while the bias was starting) was reproduced
+alone: every comparator's latch was resolving from a balanced state at that instant, and
+the track-and-hold's bootstrap was switching; its cause is not found (see the design notes).
 
 ## Layout of the project
 
@@ -115,18 +139,22 @@ the 7200 s that CI allows.
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and the top level `bilfold.spice` with its generator `bilfold.py`. `reference_ladder.spice` is generated by `reference_ladder.py`. |
 | `rtl/` | `encoder.sv`, `trim_search.sv`, the top `bilfold_logic.sv`, and `bilfold_cosim.sv`, which wraps it into one input and one output vector for ngspice's `d_cosim`. |
-| `benches/` | Plain ngspice decks of the benches. |
-| `bilfold/` | Python: measurement code, the command benches (`dnl`, `calibration`, `replica_sweep`) and plots. |
+| `benches/` | Plain ngspice decks of the benches, the folder settling bench's circuit (`folder_settle.inc`) and the crossed-corner configuration (`crossed.toml`). |
+| `bilfold/` | Python: measurement code, the command benches (`dnl`, `calibration`, `matching`, `mismatch`, `folder_settle`, `replica_sweep`) and plots. |
 | `signoff/` | `bilfold.toml`, the locked `bilfold.limits.toml` (an unchanged copy) and `pending`. |
 | `tests/` | Unit tests of the measurement code, and the planted fault in `tests/faults/`. |
 | `doc/` | Datasheet, design notes, design review, the recorded replica sweep, plots. |
 
 ## Where the design leaves the plan
 
-- The replica compares its pair current with 0.95 of its own tail through PMOS mirrors of 20
-  and 19 units, so it needs no summing-source bias, and its port list has no `vbp_sum`.
+- The replica's pair drives rppd loads in the ratio 1 to 19 inside its own compare stage
+  (`replica_comparator`, biased from `vbn_pre`), so the comparison holds no MOS mirror and
+  needs no phase from the logic. The replica's port list has no `vbp_sum`.
+- The preamp has a `vbp_pre` port for its PMOS bleed sources, and the bias makes it.
 - The coarse pair's outputs match a fine signal (0.5 to 1.5 It a side) through PMOS diode
   loads, an It/2 pedestal from `vbp_sum` and an NMOS mirror, and do not invert.
 - The folder tail unit is a self-cascode (nt), the summing-source unit P1 is 8u x 1u, the
-  comparator's common-gate device is 16u x 0.5u, and the `vbp_cg` replica drops 0.3 V. The
-  design notes give the reasons.
+  comparator's common-gate device is 32u x 0.5u with no cascode, and the `vbp_cg` replica
+  drops 0.3 V. The design notes give the reasons.
+- The bias raises ready about 0.3 to 0.6 us after the supply reaches 90%, not within the
+  plan's 400 ns, so that calibration does not start on a supply that is still rising.
