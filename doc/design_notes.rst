@@ -73,6 +73,22 @@ Convergence of the bridges' inputs.
   calibration bench at typical then stopped once and ran through at trtol 3, with the same
   figures as before (33 clocks, code 18, range 0.994; 9.2 minutes in all).
 
+Time step too small while the bias starts.
+  With the second revision the ramp deck at typical stopped once at 120.663 ns (step
+  1.25e-21 s, cause unrecorded), 0.3 ns after a strobe edge, and ran through at trtol 3. The
+  stop was reproduced alone by the same deck cut at 121 ns. No input of the logic's bridges
+  was near half the supply at that instant. The nodes that moved fastest were in the
+  track-and-hold's bootstrap, which was switching to track (boot_bottom 0.17 V below ground,
+  boot_top sagging by 0.25 V), but a block deck of the track-and-hold and clock generator from
+  the same supply ramp ran 16 times through 400 ns with small phase shifts and never stopped,
+  and two trial changes there did not lower the solver's work. At the same instant all twenty
+  comparators' latches stood balanced at about 0.54 V with identical inputs while the bias
+  was starting, and were resolving together. The calibration deck, which has no
+  track-and-hold, stopped the same way 0.6 to 0.8 ns after a strobe edge, and in the first cut
+  its stop after calibration came while the replica's comparator resolved a near-zero input.
+  Open: the cause is not proven; the next step is to hold the comparators' latches in reset
+  until ready, so that none regenerates from a balanced state while the bias starts.
+
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
   a clone under a folder with capitals in its name the logic could not be opened, so some
@@ -213,7 +229,8 @@ Transistor-level INL.
   crossings. INL is taken against the straight line through the first and last transitions,
   and DNL against the 12.5 mV LSB. Two draws of the first cut (seeds 1 and 2, outside the
   recorded run) gave for seed 1 an INL of 2.77 LSB, DNL of 1.84 LSB and 8 missing codes,
-  and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets.
+  and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets. ``make mismatch`` was not run
+  on the second revision, so ``doc/mismatch.txt`` is not recorded yet.
 
 Block notes
 -----------
