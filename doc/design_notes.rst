@@ -227,9 +227,10 @@ Transistor-level INL.
   moves each by the offset of its comparator, found in one transient of sixteen comparators
   fed from ideal current sinks at the common current that the sweep measured at their
   crossings. INL is taken against the straight line through the first and last transitions,
-  and DNL against the 12.5 mV LSB. Two draws of the first cut (seeds 1 and 2, outside the
-  recorded run) gave for seed 1 an INL of 2.77 LSB, DNL of 1.84 LSB and 8 missing codes,
-  and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets. ``make mismatch`` was not run
+  and DNL against the 12.5 mV LSB. Two draws of the first cut were run (seeds 1 and 2,
+  outside the recorded run). Seed 1 gave an INL of 2.77 LSB, DNL of 1.84 LSB and 8 missing
+  codes, and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets. Seed 2
+  failed, because one comparator did not flip within +/-8 uA. ``make mismatch`` was not run
   on the second revision, so ``doc/mismatch.txt`` is not recorded yet.
 
 Block notes
