@@ -101,8 +101,8 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
 Performance
 -----------
 
-Converter figures, whole converter or fine path on transistors (schematic, ``signoff sim``;
-the conditions of each run are those of the README's results table):
+Converter figures, whole converter or fine path on transistors (schematic, the final CI run
+except the replica's target, from a ``signoff sim`` run):
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ the conditions of each run are those of the README's results table):
      - Bench
    * - SNDR
      - 128 samples, bin 5, -0.5 dBFS
-     - 37.1 dB
+     - 37.2 dB
      - 
      - 
      - 
@@ -130,9 +130,9 @@ the conditions of each run are those of the README's results table):
      - sine
    * - DNL, codes 1 to 62
      - searched trim
-     - 0.034 LSB
-     - 0.101 LSB
-     - 0.036 LSB
+     - 0.035 LSB
+     - 0.149 LSB
+     - 0.037 LSB
      - 0.035 LSB
      - dnl
    * - Trim code after the search
@@ -158,17 +158,17 @@ the conditions of each run are those of the README's results table):
      - calibration
    * - Smallest fine-signal slope at a crossing
      - searched trim
-     - 13.3 uA/LSB
-     - 7.2 uA/LSB
-     - 12.1 uA/LSB
-     - 17.7 uA/LSB
+     - 13.7 uA/LSB
+     - 7.7 uA/LSB
+     - 12.4 uA/LSB
+     - 18.0 uA/LSB
      - dnl
    * - Folder settling to 1/4 LSB
      - bin 59 sine held one LSB past a crossing
-     - 2.49 ns
+     - 2.48 ns
      - 2.49 ns
      - 2.50 ns
-     - 2.27 ns
+     - 2.24 ns
      - folder_extracted
 
 Block figures:
@@ -262,16 +262,17 @@ Block figures:
      - startup
    * - bias
      - phase margin of the worst of three loops
-     - 67 deg
-     - 78 deg
-     - 72 deg
-     - 62 deg
+     - 66.7 deg
+     - 77.7 deg
+     - 72.1 deg
+     - 62.2 deg
      - stability
 
-Over 20 fixed-seed draws at typical (bench ``matching``), the comparator's random offset is
-0.98 uA sigma, 0.073 LSB through the fine slope, the crossing of preamp 32 has a sigma of
-0.188 LSB and that of F0 against its preamp 0.338 LSB, against 0.12 and 0.20 LSB in the
-matching budget.
+Over 20 fixed-seed draws at typical (bench ``matching``, the final CI run), the comparator's
+random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 32 has a
+sigma of 0.137 LSB and that of F0 against its preamp 0.244 LSB, against 0.12 and 0.20 LSB in
+the matching budget; an earlier run of 20 other draws gave 0.188 and 0.338 LSB. Over 8 draws
+the calibrated range stayed within 0.928 to 1.051 of its target.
 
 Plots
 -----

@@ -22,11 +22,11 @@ clk --50 ohm--> clock_generator --> sampling phases, comparator strobe, digital 
 ## Results
 
 Every figure below is from the schematic (transistors, with junction areas and estimated wire
-loads) in ngspice 45, run through `signoff sim` on this tree, several benches and corners a
-command on 8 cores; the whole `signoff run` of `make check` was started on a clean clone at
-the end of this work (see Simulation time). No layout is drawn yet, and the Python model is
-not built yet, so no figure comes from an extracted layout or the model. The limits are the
-specification's (`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
+loads) in ngspice 45, from the whole `signoff run` of `make check` on a clean clone of this
+tree (the final CI run, 59.5 minutes on 8 cores, verdict SIGNOFF OPEN), unless a row names
+another run. No layout is drawn yet, and the Python model is not built yet, so no figure
+comes from an extracted layout or the model. The limits are the specification's
+(`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -35,37 +35,37 @@ specification's (`signoff/bilfold.limits.toml`), except the rows marked as the p
 | Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
 | Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
 | Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.039 | 0.040 | `ramp` |
-| DNL, codes 1 to 62 | 0.7 LSB | 0.034 | 0.101 | 0.036 | 0.035 | `dnl`, fine path at the corner's trim |
+| DNL, codes 1 to 62 | 0.7 LSB | 0.035 | 0.149 | 0.037 | 0.035 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
+| Smallest fine slope at a crossing | | 13.7 | 7.7 | 12.4 | 18.0 uA/LSB | `dnl` |
 | Calibration settling | 40 clocks | 28 | 28 | 28 | 28 | `calibration`, 1 us supply ramp |
 | Replica linear range / target | 0.9 to 1.1 | 0.996 | 1.012 | 0.994 | 0.935 | `calibration` |
 | Final trim code (project's row) | 2 to 29 | 21 | 9 | 23 | 23 | `calibration` |
-| Replica target code (plan: 6 to 25) | | 21.3 | 8.6 | 23.5 | 26.9 | `replica`, code sweep |
+| Replica target code (plan: 6 to 25) | | 21.3 | 8.6 | 23.5 | 26.9 | `replica` code sweep, a `signoff sim` run |
 | Bias start-up, master / constant-gm | 1000 ns | 93 / 133 | 112 / 116 | 158 / 166 | 76 / 98 | `startup` |
-| Bias ready after the supply at 90% | | 420 | 536 | 571 | 329 | `startup` |
-| Bias phase margin, worst loop | 45 degrees | 67 | 78 | 72 | 62 | `stability` (three loops) |
+| Bias ready after the supply at 90% | | 420 | 535 | 571 | 329 ns | `startup` |
+| Bias phase margin, worst of three loops | 45 degrees | 66.7 | 77.7 | 72.1 | 62.2 | `stability` |
 | Comparator decision | 0.6 ns (plan) | 0.35 | 0.57 | 0.56 | 0.24 | `comparator` |
-| Folder settling, schematic, bin 59 | 2.0 ns (for the extracted folder) | 2.49 | 2.49 | 2.50 | 2.27 | `folder_extracted` (open) |
-| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
+| Comparator held output (project's row) | 0.9 of vdd | 0.997 | 0.997 | 0.997 | 0.996 | `comparator` |
+| Folder settling, schematic, bin 59 | 2.0 ns (for the extracted folder) | 2.48 | 2.49 | 2.50 | 2.24 | `folder_extracted` (open) |
+| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.2 | | | | `sine`, whole converter with its logic |
 | Power at 200 MS/s | 16 mW at typ | 15.27 | | | | `sine` |
 
 Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
 against the plan's matching budget, and the `calibration` bench over 8 draws:
 
-| Row | Limit | Sigma | First cut |
-|---|---|---|---|
-| Preamp 32 crossing, input referred | 0.12 LSB | 0.188 (open) | 0.197 |
-| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.338 (open) | 0.643 |
-| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 15 of 20 draws unresolved |
-| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
-| Fine slope at code 32 | | 14.1 uA/LSB mean | 5.3 uA/LSB |
+| Row | Limit | Final CI run | Earlier run | First cut |
+|---|---|---|---|---|
+| Preamp 32 crossing, input referred | 0.12 LSB | 0.137 (open) | 0.188 | 0.197 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.244 (open) | 0.338 | 0.643 |
+| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073 | 15 of 20 draws unresolved |
+| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | | codes 0 to 31 in 4 draws |
 
-The ramp, sine and replica figures come from runs before the bias's ready delay was
-lengthened, with records starting at the 110th clock edge; the calibration, start-up and
-stability figures from runs after it; the DNL and settling figures from runs before the
-replica's new comparison, whose search then ended at codes 17, 4, 18 and 23. The folder
-settling bench reports 2.5 ns when the outputs are not within a quarter LSB of their final
-response by the end of the hold, which is the case at typical, slow_hot and slow_cold.
+The earlier run of the matching rows came before the bias's start-up changes; its draws are
+therefore other draws of the same fine path, and the two sigmas show how far 20 draws
+scatter. The folder settling bench reports 2.5 ns when the outputs are not within a quarter
+LSB of their final response by the end of the hold, which is the case at typical, slow_hot
+and slow_cold.
 
 The power is the simulated supply and reference power (14.79 mW, of which 0.12 mW from the
 references) plus the plan's 0.48 mW budget for the logic, which runs in Icarus and draws
@@ -111,27 +111,22 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
-Measured on this machine (8 cores, ngspice 45 with one thread a run), schematic, with
-`signoff sim`, while eight to twelve other runs shared the cores:
+The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 59.5 minutes.
+In it each whole-converter ramp (1388 ns) took about 25 minutes and the sine (1528 ns, started
+after the ramps) about 35 minutes; the ramp at slow_hot stopped with a time step too small at
+82 ns, while the supply was still rising, and ran through at trtol 3, which made it 32
+minutes. The folder settling bench took about 20 minutes a corner, the dnl bench 4 and the
+calibration bench 3 (8 draws at typical beside it), the matching draws about a minute each,
+and the planted fault 4 minutes.
 
-| Run | Simulated | Wall time | Conditions |
-|---|---|---|---|
-| `ramp`, typical | 1063 ns | 22.5 min | trapezoidal, stopped once at 120.7 ns and run again at trtol 3 |
-| `ramp`, slow_cold | 1063 ns | 17.6 min | trapezoidal, trtol 7 |
-| `ramp`, typical, before the bias started sooner | 1263 ns | about 30 min | trapezoidal, trtol 7 |
-| `sine`, typical | 1203 ns | about 42 min | trapezoidal, trtol 7 |
-| `calibration`, each corner | 1.7 us and the range sweep | 6 to 9 min | trapezoidal |
-| `matching`, one draw | 0.65 us of the fine path and the comparator bench | about 1 min | |
-| `folder_extracted`, each corner | the search, then about 0.5 us of folder 0 behind the track-and-hold | 4 to 10 min | |
-
-The records now start at the 175th clock edge (1388 ns for the ramp, 1528 ns for the sine),
-because the bias's ready waits out a slowly rising supply; those decks were not timed alone.
-The aim of 20 minutes for each whole-converter transient on one core is therefore not shown
-to be met. A deck with the logic that stops with a time step too small is run again at
-trtol 3 and then 1, and each stopped log is kept. The stop seen in this work (the ramp at
-typical, 120.7 ns, 0.3 ns after a strobe edge while the bias was starting) was reproduced
-alone: every comparator's latch was resolving from a balanced state at that instant, and
-the track-and-hold's bootstrap was switching; its cause is not found (see the design notes).
+The aim of 20 minutes for each whole-converter transient on one core is not shown: the decks
+ran with other runs on the same cores, and since the bias's ready now waits out a slowly
+rising supply the records start at the 175th clock edge. A deck with the logic that stops
+with a time step too small is run again at trtol 3 and then 1, and each stopped log is kept.
+Such a stop was reproduced alone (the ramp at typical, 120.7 ns, 0.3 ns after a strobe edge
+while the bias was starting): every comparator's latch was resolving from a balanced state
+at that instant, and the track-and-hold's bootstrap was switching. Its cause is not found
+(see the design notes).
 
 ## Layout of the project
 
