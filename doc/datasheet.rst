@@ -9,8 +9,9 @@ by four, sixteen fine and four coarse current comparators, and a cyclic-thermome
 A successive-approximation search calibrates the folder tail current at start-up.
 
 Every figure in this datasheet comes from the schematic in ngspice (junction areas and
-estimated wire loads, no extracted layout) through ``signoff sim``, one bench and one corner
-a command, and the table names the bench. The Python model and the drawn folder are not built yet.
+estimated wire loads, no extracted layout), from the whole sign-off run of ``make check`` or
+from ``signoff sim`` where a table says so, and each table names the bench. The Python model
+and the drawn folder are not built yet.
 
 Operation
 ---------
@@ -60,7 +61,7 @@ Analog top level, ``cells/bilfold.spice`` (subcircuit ``bilfold``):
      - folder tail trim from the logic, f = 0.5 + k/31 of nominal
    * - ready
      - out
-     - bias loop holds its resistor voltage
+     - both references hold, after a settling delay that waits out a rising supply
    * - dclk
      - out
      - clock for the logic
