@@ -149,7 +149,9 @@ def record(runs, target):
     """One line a draw from the run folders of a sampled calibration run, failures with their
     reason, and the range of each figure over the draws that finished."""
     folders = measure.sample_folders(runs)
-    lines, finished = ["draw " + " ".join(f"{name:>13}" for name in RECORDED)], []
+    lines = ["written by python3 -m bilfold.calibration --record (make calibration-draws), one line a draw",
+             "draw " + " ".join(f"{name:>13}" for name in RECORDED)]
+    finished = []
     for folder in folders:
         log = folder / "command.log"
         text = log.read_text(errors="replace") if log.is_file() else ""

@@ -139,7 +139,8 @@ def record(runs, target):
             failure = folder / "mismatch_failure.txt"
             reason = failure.read_text().strip() if failure.is_file() else "no record written"
             rows.append(f"{folder.name.rsplit('_', 1)[1]:>4} failed: {reason}")
-    lines = ["draw " + " ".join(f"{n:>10.10}" for n in names), *rows]
+    lines = ["written by python3 -m bilfold.mismatch --record (make mismatch), one line a draw",
+             "draw " + " ".join(f"{n:>10.10}" for n in names), *rows]
     if good:
         worst = {n: max(float(values[n]) for values in good) for n in names}
         lines.append(f"worst of {len(good)} converted draws of {len(folders)}: "

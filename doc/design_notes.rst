@@ -365,7 +365,10 @@ Calibration on a slowly rising supply.
   571 and 329 ns after the supply reaches 90% (typical, slow_hot, slow_cold, fast_cold), and
   the whole-converter records start at the 175th clock edge. Open: a supply that takes longer
   than about 1 us to rise is not covered, and the start-up is again longer than the plan's
-  400 ns.
+  400 ns. Over 8 fixed-seed draws at slow_cold (``make calibration-draws``, recorded in
+  ``doc/calibration_draws.txt``) six draws gave 0.917 to 1.026 and two never raised ready
+  within the bench's 1.7 us, whose nominal ready comes at 1.37 us; whether ready is late or
+  never rises in those draws is not yet known.
 
 Track-and-hold.
   The 120 ps bottom pulse did not reach the plate switches through 1u x 2u receivers, fixed

@@ -59,7 +59,7 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 | Preamp 32 crossing, input referred | 0.12 LSB | 0.137 (open) | 0.188 | 0.197 |
 | F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.244 (open) | 0.338 | 0.643 |
 | Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073 | 15 of 20 draws unresolved |
-| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | | codes 0 to 31 in 4 draws |
+| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | slow_cold, `make calibration-draws`: 0.917 to 1.026 in 6 draws, 2 never ready | codes 0 to 31 in 4 draws |
 
 The earlier run of the matching rows came before the bias's start-up changes; its draws are
 therefore other draws of the same fine path, and the two sigmas show how far 20 draws
