@@ -171,12 +171,9 @@ def record(runs, target):
 
 
 def main(argv):
-    recorded = measure.record_command(argv, record)
-    if recorded is not None:
-        return recorded
-    if len(argv) != 1:
-        print("usage: python3 -m bilfold.calibration [--record RUNS FILE]", file=sys.stderr)
-        return 2
+    status = measure.record_command(argv, record, "usage: python3 -m bilfold.calibration [--record RUNS FILE]")
+    if status is not None:
+        return status
     try:
         corner = spice.Corner()
         spice.run(corner, "calibration", calibration_deck(corner))

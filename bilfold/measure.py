@@ -32,17 +32,20 @@ def read_wrdata(path, names=None):
     return columns
 
 
-def record_command(argv, record):
-    """Runs a `--record RUNS FILE` command line through record and gives its exit status, or
-    None for any other command line."""
-    if len(argv) != 4 or argv[1] != "--record":
-        return None
-    try:
-        record(argv[2], argv[3])
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+def record_command(argv, record, usage):
+    """The exit status of a `--record RUNS FILE` command line run through record, 2 with usage
+    for any other arguments, or None for a plain bench run."""
+    if len(argv) == 4 and argv[1] == "--record":
+        try:
+            record(argv[2], argv[3])
+        except RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print(usage, file=sys.stderr)
+        return 2
+    return None
 
 
 def sample_folders(runs):

@@ -149,12 +149,9 @@ def record(runs, target):
 
 
 def main(argv):
-    recorded = measure.record_command(argv, record)
-    if recorded is not None:
-        return recorded
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
+    status = measure.record_command(argv, record, __doc__)
+    if status is not None:
+        return status
     directory = Path.cwd()
     try:
         corner = spice.Corner()

@@ -225,3 +225,15 @@ def test_calibration_record_lists_failures_and_ranges_in_either_order(tmp_path):
         assert "failed: the search never raises done" in text
     with pytest.raises(measure.RecordError):
         calibration.record(tmp_path / "empty", tmp_path / "out.txt")
+
+
+def test_record_command_dispatch(tmp_path):
+    written = []
+    assert measure.record_command(["m"], written.append, "usage") is None
+    assert measure.record_command(["m", "--bogus"], written.append, "usage") == 2
+    assert measure.record_command(["m", "--record", "runs", "out"], lambda runs, target: written.append((runs, target)), "usage") == 0
+    assert written == [("runs", "out")]
+
+    def failing(runs, target):
+        raise measure.RecordError("no sample folders")
+    assert measure.record_command(["m", "--record", "runs", "out"], failing, "usage") == 1
