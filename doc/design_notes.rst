@@ -86,8 +86,17 @@ Time step too small while the bias starts.
   was starting, and were resolving together. The calibration deck, which has no
   track-and-hold, stopped the same way 0.6 to 0.8 ns after a strobe edge, and in the first cut
   its stop after calibration came while the replica's comparator resolved a near-zero input.
-  Open: the cause is not proven; the next step is to hold the comparators' latches in reset
-  until ready, so that none regenerates from a balanced state while the bias starts.
+  In the final CI run the ramp at slow_hot stopped the same way at 82 ns, while the supply
+  was still rising, and ran through at trtol 3. Open: the cause is not proven; the next step
+  is to hold the comparators' latches in reset until ready, so that none regenerates from a
+  balanced state while the bias starts.
+
+Operating point of the stability bench at slow_cold.
+  Since the constant-gm reference was added, the stability bench's operating point at
+  slow_cold converges only through ngspice's transient fallback (source stepping reports a
+  singular matrix at a ladder node), which the sign-off notes. Its figures (started = 1,
+  margins of 72 to 75 degrees) look plausible, but a node may be unsettled. Two sets of
+  starting guesses did not cure it. Open.
 
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
