@@ -1,6 +1,7 @@
 RTL := rtl/encoder.sv rtl/trim_search.sv rtl/bilfold_logic.sv rtl/bilfold_cosim.sv
 GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 SINE_RUN := build/sine
 
 .PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed clean
@@ -41,14 +42,14 @@ replica-sweep: deps all
 # transistor-level INL, DNL and missing codes over 20 fixed-seed draws at typical, recorded in
 # doc/mismatch.txt with any draw that failed
 mismatch: deps all
-	-signoff sim signoff/bilfold.toml mismatch --corner typ --samples 20 -j $$(nproc) --out build/mismatch
+	-signoff sim signoff/bilfold.toml mismatch --corner typ --samples 20 -j $(JOBS) --out build/mismatch
 	$(PYTHON) -m bilfold.mismatch --record build/mismatch/spec/mismatch doc/mismatch.txt
 	cat doc/mismatch.txt
 
 # the calibration bench over 8 fixed-seed draws at slow_cold, where one trim code is smallest,
 # recorded in doc/calibration_draws.txt with any draw that failed
 calibration-draws: deps all
-	-signoff sim signoff/bilfold.toml calibration --corner slow_cold --samples 8 -j $$(nproc) --out build/calibration_draws
+	-signoff sim signoff/bilfold.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/calibration_draws
 	$(PYTHON) -m bilfold.calibration --record build/calibration_draws/spec/calibration doc/calibration_draws.txt
 	cat doc/calibration_draws.txt
 
@@ -56,7 +57,7 @@ calibration-draws: deps all
 # specification's ranges allow (benches/crossed.toml), outside the sign-off
 CROSSED := fast_hot_low,slow_cold_high,typ_passives_high,typ_passives_low
 crossed: deps all
-	-signoff sim benches/crossed.toml comparator track_hold bias startup stability folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $$(nproc) --out build/crossed
+	-signoff sim benches/crossed.toml comparator track_hold bias startup stability replica folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 	cat build/crossed/spec/table.md
 
 clean:

@@ -12,7 +12,7 @@ xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_su
 * clock from a 50 ohm source
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 rclk clk_source clk 50
-xclock clk track bottom strobe dclk vdd 0 clock_generator
+xclock clk ready track bottom strobe dclk vdd 0 clock_generator
 
 * trim code 0 to 31, one code every 40 ns from 402.5 ns, then code 16 from 1682.5 ns.
 * Codes change at falling clock edges as the search changes them, so the decision read

@@ -36,7 +36,7 @@ def calibration_deck(corner, ramp=RAMP):
         f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         spice.LADDER,
         spice.BIAS,
-        "xclock clk track bottom strobe dclk vdd 0 clock_generator",
+        "xclock clk ready track bottom strobe dclk vdd 0 clock_generator",
         "xreplica t40 t24 t32 vbn_pre vbp_pre vbn_tail rpp rpn vdd 0 replica",
         "xcmpr rpp rpn strobe vbn_pre rep repb vdd 0 replica_comparator",
         "* the fine and coarse decisions are idle in this bench",

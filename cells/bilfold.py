@@ -47,7 +47,7 @@ def netlist(fine_path=False):
         lines += [
             "",
             "* clocks and sampling",
-            "xclock clk track bottom strobe dclk vdd vss clock_generator",
+            "xclock clk ready track bottom strobe dclk vdd vss clock_generator",
             "xth vinp vinn hp hn track bottom vdd vss track_hold",
         ]
     lines += [

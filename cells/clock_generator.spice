@@ -1,4 +1,4 @@
-.subckt clock_generator clk track bottom strobe dclk vdd vss
+.subckt clock_generator clk ready track bottom strobe dclk vdd vss
 
 * receiver, then a buffered copy of the clock
 xi0n c0b clk vss vss sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -6,9 +6,19 @@ xi0p c0b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.36u ps=4.3
 xi1n c1 c0b vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.36u ps=4.36u
 xi1p c1 c0b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u
 
+* ready receiver
+xr0n readyb ready vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.09p as=0.09p pd=1.36u ps=1.36u
+xr0p readyb ready vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xr1n ready_i readyb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xr1p ready_i readyb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.36u ps=4.36u
+
 * strobe driver, 21 comparator inputs and the run across the array
-xs0n s0 c1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.36u ps=4.36u
-xs0p s0 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u
+* the strobe stays low until ready, so that no latch regenerates from balance while the bias
+* starts, with every comparator input equal
+xs0na s0 c1 sn1 vss sg13_lv_nmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u $ stacked, twice the inverter's width
+xs0nb sn1 ready_i vss vss sg13_lv_nmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u
+xs0pa s0 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u
+xs0pb s0 ready_i vdd vdd sg13_lv_pmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.36u ps=8.36u
 xs1n strobe s0 vss vss sg13_lv_nmos w=6u l=0.13u ad=1.08p as=1.08p pd=12.36u ps=12.36u $ 21 strobe receivers and 60 fF of wire in about 40 ps
 xs1p strobe s0 vdd vdd sg13_lv_pmos w=12u l=0.13u ad=2.16p as=2.16p pd=24.36u ps=24.36u
 
