@@ -3,7 +3,7 @@ GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed clean
+.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed layout clean
 
 all: rtl cells
 
@@ -58,6 +58,10 @@ CROSSED := fast_hot_low,slow_cold_high,typ_passives_high,typ_passives_low
 crossed: deps all
 	-signoff sim benches/crossed.toml comparator track_hold bias startup stability folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $$(nproc) --out build/crossed
 	cat build/crossed/spec/table.md
+
+# one folder with its interpolator mirror, drawn from the kit's PCells (signoff/folder.toml)
+layout:
+	$(or $(PYTHON_EXE),python3) layout/folder.py build/layout/folder.gds
 
 clean:
 	rm -rf build
