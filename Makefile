@@ -2,11 +2,13 @@ RTL := rtl/encoder.sv rtl/trim_search.sv rtl/bilfold_logic.sv rtl/bilfold_cosim.
 GENERATED := cells/reference_ladder.spice cells/bilfold.spice
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# a python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SINE_RUN := build/sine
 
 .PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed layout clean
 
-all: rtl cells
+all: rtl cells layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,7 +29,9 @@ test: deps all
 
 # unit tests, then the whole sign-off; the list of what is still open is printed either way
 check: test
-	signoff run -j $$(nproc) signoff/bilfold.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run -j $$(nproc) signoff/folder.toml; folder=$$?; \
+	signoff run -j $$(nproc) signoff/bilfold.toml; status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; [ $$folder -eq 0 ] && [ $$status -eq 0 ]
 
 # the converter's main job: a sine record at the typical corner, its SNDR, power and spectrum
 sine: deps all
@@ -61,8 +65,10 @@ crossed: deps all
 	cat build/crossed/spec/table.md
 
 # one folder with its interpolator mirror, drawn from the kit's PCells (signoff/folder.toml)
-layout:
-	$(or $(PYTHON_EXE),python3) layout/folder.py build/layout/folder.gds
+layout: build/layout/folder.gds
+
+build/layout/folder.gds: layout/folder.py cells/folder.spice
+	$(KLAYOUT_PYTHON) layout/folder.py $@
 
 clean:
 	rm -rf build

@@ -79,6 +79,22 @@ xcl_n_t68 an_t68 0 cparasitic c=25f
 xfold ap_t0 an_t0 ap_t16 an_t16 ap_t32 an_t32 ap_t48 an_t48 ap_t64 an_t64 vbn_tail vbp_sum vbp_cg
 + own4p own4n own3p own3n own2p own2n own1p own1n prev1p prev1n prev2p prev2n prev3p prev3n vdd 0 folder
 
+* each output's run to its comparator, its share of the fine signal's wire
+xcw_own4p own4p 0 cparasitic c=20f
+xcw_own4n own4n 0 cparasitic c=20f
+xcw_own3p own3p 0 cparasitic c=20f
+xcw_own3n own3n 0 cparasitic c=20f
+xcw_own2p own2p 0 cparasitic c=20f
+xcw_own2n own2n 0 cparasitic c=20f
+xcw_own1p own1p 0 cparasitic c=20f
+xcw_own1n own1n 0 cparasitic c=20f
+xcw_prev1p prev1p 0 cparasitic c=20f
+xcw_prev1n prev1n 0 cparasitic c=20f
+xcw_prev2p prev2p 0 cparasitic c=20f
+xcw_prev2n prev2n 0 cparasitic c=20f
+xcw_prev3p prev3p 0 cparasitic c=20f
+xcw_prev3n prev3n 0 cparasitic c=20f
+
 * each output into a comparator, through an ammeter
 vsense_own4p cmp_own4p own4p 0
 vsense_own4n cmp_own4n own4n 0

@@ -78,6 +78,10 @@ def netlist(fine_path=False):
             outputs += [mirror(fine(4 * j - offset, "p")), mirror(fine(4 * j - offset, "n"))]
         lines.append(f"xfold{j} {' '.join(inputs)} vbn_tail vbp_sum vbp_cg")
         lines.append(f"+ {' '.join(outputs)} vdd vss folder")
+    lines += ["", "* runs from the two folders of each fine signal to its comparator"]
+    for i in range(16):
+        for side in "pn":
+            lines.append(f"xcw_f{side}{i} {mirror(f'f{side}{i}')} vss cparasitic c=40f")
     if fine_path:
         lines += ["", "* ammeters, positive for the current that the mirrors sink"]
         for i in range(16):

@@ -101,24 +101,4 @@ xprev3n1 prev3n dio_n vss vss sg13_lv_nmos w=2u l=0.4u ad=0.36p as=0.36p pd=4.36
 xprev3n2 prev3n dio_n vss vss sg13_lv_nmos w=2u l=0.4u ad=0.36p as=0.36p pd=4.36u ps=4.36u
 xprev3n3 prev3n dio_n vss vss sg13_lv_nmos w=2u l=0.4u ad=0.36p as=0.36p pd=4.36u ps=4.36u
 
-* wiring
-xcw_sump sum_p vss cparasitic c=15f
-xcw_diop dio_p vss cparasitic c=20f
-xcw_sumn sum_n vss cparasitic c=15f
-xcw_dion dio_n vss cparasitic c=20f
-* outputs cross to the neighbouring folder's comparators
-xcw_own4p own4p vss cparasitic c=20f
-xcw_own4n own4n vss cparasitic c=20f
-xcw_own3p own3p vss cparasitic c=20f
-xcw_own3n own3n vss cparasitic c=20f
-xcw_own2p own2p vss cparasitic c=20f
-xcw_own2n own2n vss cparasitic c=20f
-xcw_own1p own1p vss cparasitic c=20f
-xcw_own1n own1n vss cparasitic c=20f
-xcw_prev1p prev1p vss cparasitic c=20f
-xcw_prev1n prev1n vss cparasitic c=20f
-xcw_prev2p prev2p vss cparasitic c=20f
-xcw_prev2n prev2n vss cparasitic c=20f
-xcw_prev3p prev3p vss cparasitic c=20f
-xcw_prev3n prev3n vss cparasitic c=20f
 .ends folder
