@@ -26,6 +26,8 @@ HOLD = 7.5e-9
 FINAL_BEFORE_END = 0.1e-9
 OFFSET_LSB = 1.0
 STROBE_AFTER = 2.5e-9
+# largest time step; the exit from the settling band is interpolated between steps
+STEP = 25e-12
 OUTPUTS = ["own4", "own3", "own2", "own1", "prev1", "prev2", "prev3"]
 PROBES = [f"i(vsense_{output}{side})" for output in OUTPUTS for side in "pn"]
 
@@ -59,12 +61,18 @@ def clock_source(edges):
 
 
 def settle_time(time, current, final, tolerance, start, stop):
-    """Time after start at which current last lies outside final +/- tolerance, up to stop."""
+    """Time after start at which current last leaves final +/- tolerance for good, up to stop,
+    interpolated between the time points on either side of that exit."""
     window = (time >= start) & (time <= stop)
-    outside = np.nonzero(np.abs(current[window] - final) > tolerance)[0]
+    times, error = time[window], np.abs(current[window] - final)
+    outside = np.nonzero(error > tolerance)[0]
     if len(outside) == 0:
         return 0.0
-    return float(time[window][outside[-1]] - start)
+    last = outside[-1]
+    if last == len(times) - 1:
+        return float(times[last] - start)
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
 def deck(corner, code, edges):
@@ -81,7 +89,7 @@ def deck(corner, code, edges):
         *trims,
         ".control",
         f"save v(ready) v(hp) v(hn) {' '.join(PROBES)}",
-        f"tran 10p {edges[-1] + HOLD:.6e}",
+        f"tran {STEP:.0e} {edges[-1] + HOLD:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata settle.txt v(ready) v(hp) v(hn) {' '.join(PROBES)}",

@@ -242,6 +242,31 @@ Transistor-level INL.
   failed, because one comparator did not flip within +/-8 uA. ``make mismatch`` was not run
   on the second revision, so ``doc/mismatch.txt`` is not recorded yet.
 
+Layout
+------
+
+Folder layout.
+  ``layout/folder.py`` draws the folder from the kit's PCells. Each fold pair is drawn as
+  dummy, A, BB, A, dummy by fingers, and each side's interpolator mirror is one row of twenty
+  units, every unit its own device, with a dummy at each end. The diode and the outputs of
+  four and two units are centred exactly. The outputs of three units lie 0.17 of a pitch off
+  centre and those of one unit half a pitch, because single and triple units cannot be
+  centred in one row; both sides use the same order, so a gradient moves both sides alike.
+  The 35 summing units of a side are five devices of seven fingers, interleaved with the
+  other side's. The cell is 128 x 97 um (``signoff run signoff/folder.toml``: zero DRC
+  errors, LVS match, 79 devices after merging).
+
+Wire loads against LVS.
+  The first layout could not match, because the sign-off's LVS treats the schematic's
+  cparasitic wire loads as ideal elements. The folder's schematic dropped them, and the
+  level above now carries the run from the two folders of a fine signal to its comparator
+  (40 fF a fine net, 20 fF an output in the settling bench). Extraction gives 74 and 76 fF on
+  the summing nodes against the 15 fF estimated, most of it the sidewall of the 8 um Metal1
+  drain strips of the summing sources over their n-well, and 32 fF on each diode node against
+  20 fF. Narrower or wider supply tracks changed the summing nodes by only 1 to 4 fF. F0's
+  small-signal delay on the ``folder_dc`` deck (ideal drives) rose by 13 to 16 ps over the
+  schematic at every corner (410 against 423 ps at typical, 480 against 496 ps at slow_hot).
+
 Block notes
 -----------
 

@@ -115,6 +115,17 @@ def test_settle_time_window():
     assert folder_settle.settle_time(time, current, 1e-6, 0.5e-6, 4e-9, 5e-9) == 0.0
 
 
+
+def test_settle_time_interpolates_between_coarse_steps():
+    time = np.arange(0, 10e-9, 50e-12)
+    tau, step = 0.4e-9, 2e-9
+    current = 1e-6 + np.where(time < step, 8e-6, 8e-6 * np.exp(-(time - step) / tau))
+    exact = step + tau * np.log(8e-6 / 0.25e-6) - 1e-9
+    assert folder_settle.settle_time(time, current, 1e-6, 0.25e-6, 1e-9, 6e-9) == pytest.approx(exact, abs=5e-12)
+    falling = 1e-6 - (current - 1e-6)
+    assert folder_settle.settle_time(time, falling, 1e-6, 0.25e-6, 1e-9, 6e-9) == pytest.approx(exact, abs=5e-12)
+
+
 def test_codes_need_calibration_done(tmp_path, monkeypatch):
     time = np.arange(0, 200e-9, 10e-12)
     columns = {"time": time, "v(dclk)": clock(time), "v(done)": step(time, 150e-9)}
