@@ -75,11 +75,35 @@ def settle_time(time, current, final, tolerance, start, stop):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
-def deck(corner, code, edges):
+def apparent_crossings(columns, edges):
+    """Where each output would put its crossing if read at the strobe, in LSB of the input,
+    for each hold edge: the held input less the output at the strobe over its own slope."""
+    time, found = columns["time"], {}
+    for crossing, edge in zip(CROSSINGS, edges):
+        final_at = edge + HOLD - FINAL_BEFORE_END
+        held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
+        for output in OUTPUTS:
+            difference = columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
+            slope = float(np.interp(final_at, time, difference)) / (held - crossing)
+            if abs(slope) < 1e-9:
+                raise measure.RecordError(f"{output} does not move with the input")
+            at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
+            found[(crossing, output)] = held - at_strobe / slope
+    return found
+
+
+def crossing_shift(extracted, schematic):
+    """Largest distance between the two sets of apparent crossings, in LSB."""
+    if set(extracted) != set(schematic) or not extracted:
+        raise measure.RecordError("the extracted and schematic runs hold different crossings")
+    return max(abs(extracted[key] - schematic[key]) for key in extracted)
+
+
+def deck(corner, code, edges, netlist=None, record="settle.txt"):
     trims = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
     return "\n".join([
         f"folder settling at crossings {', '.join(str(c) for c in CROSSINGS)}, bin 59 sine, trim code {code}",
-        corner.includes(),
+        corner.includes(netlist),
         f".include {CIRCUIT}",
         "* the supply rises over 100 ns and the bias starts by itself, as in the converter",
         "vdd vdd 0 pwl(0 0 100n {vdd})",
@@ -92,7 +116,7 @@ def deck(corner, code, edges):
         f"tran {STEP:.0e} {edges[-1] + HOLD:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata settle.txt v(ready) v(hp) v(hn) {' '.join(PROBES)}",
+        f"wrdata {record} v(ready) v(hp) v(hn) {' '.join(PROBES)}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -137,6 +161,15 @@ def main():
             figures[f"settle_n{crossing}_ns"] = settle_s * 1e9
             figures[f"own4_at_strobe_n{crossing}_lsb"] = residuals["own4"]
         figures["settle_ns"] = worst * 1e9
+
+        spice.run(corner, "settle_schematic", deck(corner, code, edges, corner.with_schematic("folder", ROOT),
+                                                  "settle_schematic.txt"))
+        schematic = measure.read_wrdata(corner.directory / "settle_schematic.txt",
+                                        ["time", "v(ready)", "v(hp)", "v(hn)"] + PROBES)
+        figures["schematic_settle_ns"] = 1e9 * max(
+            settle(schematic, edge, crossing, corner.vdd)[0] for crossing, edge in zip(CROSSINGS, edges))
+        figures["crossing_shift_lsb"] = crossing_shift(apparent_crossings(columns, edges),
+                                                       apparent_crossings(schematic, edges))
     except measure.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

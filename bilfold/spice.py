@@ -50,8 +50,20 @@ class Corner:
             if not path.is_file():
                 raise RecordError(f"{path}: missing")
 
-    def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+    def includes(self, netlist=None):
+        return f".include {self.header}\n.include {netlist or self.netlist}\n"
+
+    def with_schematic(self, cell, root):
+        """A copy of this run's netlist with one cell's subcircuit taken from its schematic,
+        to set an extracted block against the schematic in the same run."""
+        text = self.netlist.read_text()
+        pattern = re.compile(rf"^\.subckt {cell}\b.*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if len(pattern.findall(text)) != 1:
+            raise RecordError(f"{self.netlist}: no single subcircuit {cell}")
+        schematic = (Path(root) / "cells" / f"{cell}.spice").read_text()
+        path = self.directory / f"cells_schematic_{cell}.spice"
+        path.write_text(pattern.sub(lambda match: schematic.rstrip("\n") + "\n", text))
+        return path
 
 
 # ngspice lowers trtol to 1 in any deck with XSPICE devices, which tripled the time steps of

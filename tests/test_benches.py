@@ -151,3 +151,61 @@ def test_tap_error_in_lsb():
     columns[post.tap_name(32)] = columns[post.tap_name(32)] + 0.25 * 0.0125 * (time > 12e-9)
     assert post.worst_tap_error_lsb(columns, 1.2, 0, 10e-9) == pytest.approx(0, abs=1e-6)
     assert post.worst_tap_error_lsb(columns, 1.2, 0, 20e-9) == pytest.approx(0.25, abs=1e-6)
+
+
+def settle_columns(edges, lag_lsb):
+    """Outputs of 2 uA/LSB about each crossing, still lag_lsb behind the held input at the
+    strobe and settled by the end of the hold."""
+    time = np.arange(0, edges[-1] + 8e-9, 20e-12)
+    held = np.zeros_like(time)
+    lag = np.zeros_like(time)
+    for crossing, edge in zip(folder_settle.CROSSINGS, edges):
+        inside = (time >= edge - 1e-9) & (time < edge + folder_settle.HOLD)
+        held[inside] = crossing + 1.0
+        lag[inside] = np.where(time[inside] < edge + 2.6e-9, lag_lsb, 0.0)
+    position = np.where(held > 0, 1.0, 0.0)
+    columns = {"time": time, "v(ready)": np.full_like(time, 1.2),
+               "v(hp)": 0.6 + (held - 32) * folder_settle.LSB / 2, "v(hn)": 0.6 - (held - 32) * folder_settle.LSB / 2}
+    for output in folder_settle.OUTPUTS:
+        columns[f"i(vsense_{output}p)"] = 1e-6 * (position - lag)
+        columns[f"i(vsense_{output}n)"] = -1e-6 * (position - lag)
+    return columns
+
+
+def test_apparent_crossings_move_by_the_lag_at_the_strobe():
+    edges = [100e-9, 130e-9, 160e-9]
+    settled = folder_settle.apparent_crossings(settle_columns(edges, 0.0), edges)
+    lagging = folder_settle.apparent_crossings(settle_columns(edges, 0.3), edges)
+    for crossing in folder_settle.CROSSINGS:
+        assert settled[(crossing, "own4")] == pytest.approx(crossing, abs=1e-6)
+        assert lagging[(crossing, "prev3")] == pytest.approx(crossing + 0.3, abs=1e-6)
+    assert folder_settle.crossing_shift(lagging, settled) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_crossing_shift_takes_the_largest_in_either_order():
+    first = {(16, "own4"): 16.0, (32, "own4"): 32.1}
+    second = {(16, "own4"): 16.2, (32, "own4"): 32.0}
+    assert folder_settle.crossing_shift(first, second) == pytest.approx(0.2)
+    assert folder_settle.crossing_shift(second, first) == pytest.approx(0.2)
+    with pytest.raises(measure.RecordError):
+        folder_settle.crossing_shift(first, {(16, "own4"): 16.0})
+    with pytest.raises(measure.RecordError):
+        folder_settle.crossing_shift({}, {})
+
+
+def test_schematic_takes_the_place_of_one_cell(tmp_path, monkeypatch):
+    from bilfold import spice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\nr1 a b 1\n.ends bias\n.subckt folder x y\nc1 x y 1f\nc2 x 0 2f\n.ends folder\n")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "folder.spice").write_text(".subckt folder x y\nm1 x y 0 0 n\n.ends folder\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
+                        "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "typ"}.items():
+        monkeypatch.setenv(name, str(value))
+    corner = spice.Corner()
+    text = corner.with_schematic("folder", tmp_path).read_text()
+    assert "m1 x y 0 0 n" in text and "c2 x 0 2f" not in text and "r1 a b 1" in text
+    with pytest.raises(measure.RecordError):
+        corner.with_schematic("preamp", tmp_path)
