@@ -27,7 +27,7 @@ FINAL_BEFORE_END = 0.1e-9
 OFFSET_LSB = 1.0
 STROBE_AFTER = 2.5e-9
 # largest time step; the exit from the settling band is interpolated between steps
-STEP = 25e-12
+STEP = 100e-12
 OUTPUTS = ["own4", "own3", "own2", "own1", "prev1", "prev2", "prev3"]
 PROBES = [f"i(vsense_{output}{side})" for output in OUTPUTS for side in "pn"]
 
