@@ -50,7 +50,7 @@ xlink_copy link 0 0 rppd w=2u l=0.5u
 + v(vbp_sum)={vdd-0.53} v(vbp_cg)=0.33 v(vbn_cmp)=1.03
 + v(xdut.gm_gate)={vdd-0.5} v(xdut.gm_out)={vdd-0.5} v(xdut.gm_diode)=0.26 v(xdut.gm_drain)=0.26
 + v(xdut.gm_hold)={vdd} v(xdut.gm_kick)=0 v(xdut.gm_ok)={vdd} v(vbp_pre)={vdd-0.55}
-+ v(xdut.ready_delay)=0 v(xdut.settled)={vdd}
++ v(xdut.ready_delay)=0 v(xdut.settled)={vdd} v(xdut.rate)=0 v(xdut.rate_out)={vdd} v(xdut.hold)=0 v(xdut.steady)={vdd}
 
 .control
 op

@@ -41,6 +41,11 @@ xsupply top top_gate vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 ad=28.9p as=28.9p 
 xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 units, 40 uA to slew the dac gate line
 xpmos_feed_cascode vbp_master vbn_cascode pmos_cascode vss sg13_lv_nmos w=64u l=0.5u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ holds the feed drain at the master diode voltage
 xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units of iref/62, long against drain bias
+* while the latch is set a second feed and diode pair doubles the current that slews the pmos line, at the same ratio
+xpmos_boost_feed boost_feed vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 master units
+xpmos_boost_switch vbp_master sense boost_feed vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ on while the latch is set
+xpmos_boost_diode vbp_master vbp_master boost_source vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units
+xpmos_boost_supply boost_source senseb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ wide, a few mV at 40 uA
 
 * constant-gm reference
 * the amplifier holds both pmos drains at one voltage, so the two branches carry equal currents at any supply
@@ -69,8 +74,8 @@ xgm_amp_load gm_out gm_amp_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.6
 * the stability bench injects on either side of this link
 xgm_line gm_out gm_gate vss rppd w=2u l=0.5u $ about 100 ohm
 * the miller cap sits on the gate side of the link, so that the break opens every loop
-xgm_comp gm_drain gm_zero cap_cmim w=18u l=18u $ 0.5 pf, crossover near 9 mhz at fast_cold
-xgm_zero gm_zero gm_gate vss rppd w=1u l=120u $ 30 kohm keeps the zero where the 1 pf had it
+xgm_comp gm_drain gm_zero cap_cmim w=14u l=14u $ 0.29 pf, crossover near 14 mhz at fast_cold
+xgm_zero gm_zero gm_gate vss rppd w=1u l=190u $ 48 kohm, the zero a little below the crossover
 
 * constant-gm start-up and hold
 * a copy of the reference current works against two master units, and while the reference is dead also against
@@ -218,7 +223,7 @@ xtail_off4 tail_dump trim4_buf tail_drain4 vdd sg13_lv_pmos w=8u l=0.13u ad=2.72
 
 * start-up
 * the cap sets the latch while vdd ramps, and the kicks then give every amplifier a tail current;
-* once the ready comparator sees 0.95 iref the latch flips and the whole circuit draws nothing
+* once the ready comparator sees 0.85 iref the latch flips and the whole circuit draws nothing
 xsense_top sense top sense_mid vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts only once top is up
 xsense_ready sense_mid ready_compare vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ strong against the hold device
 xsense_hold sense senseb vdd vdd sg13_lv_pmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, holds the latch against leakage only
@@ -231,27 +236,49 @@ xkick_ready ready_tail sense vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.05
 
 * ready
 xready_feed replica vbp_master vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ eight pmos units, iref/7.75
-xready_resistor replica vss vss rppd w=1u l=474u $ 12.25 master resistors, so 0.95 iref brings the replica to t0
+xready_resistor replica vss vss rppd w=1u l=530u $ 13.7 master resistors, so 0.85 iref brings the replica to t0
 xready_rep ready_mirror replica ready_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ short channel for tail room at 0.6 V input
 xready_ref ready_compare t0 ready_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
 xready_load_diode ready_mirror ready_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long load for gain
 xready_load ready_compare ready_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched
 xready_tail ready_tail vbn_master vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.85p as=0.85p pd=6.7u ps=6.7u $ four units, 2.6 uA
+
+* supply rate
+* the cap current of a rising supply is mirrored against one pmos unit, so rate_out stays low while vdd
+* still rises faster than about 0.5 V/us; a step clears it within about 70 ns of its end
+xrate_cap vdd rate cap_cmim w=18u l=18u $ 0.49 pF, 0.33 uA at 0.65 V/us
+xrate_diode rate rate vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ wide, so it stays in weak inversion and lets go fast
+xrate_mirror rate_out rate vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ twice the diode, trips at half the pmos unit
+xrate_source rate_out vbp_master vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one pmos unit, iref/62
+xrate_release rate rate_out vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pulls the diode off once rate_out starts to rise, so it snaps
+
+* hold, while the supply rises and until ready has risen once
+xhold_nor_p1 hold_mid rate_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xhold_nor_p2 hold ready hold_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xhold_nor_n1 hold rate_out vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum gate
+xhold_nor_n2 hold ready vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum gate
+xhold_inv_n steady hold vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xhold_inv_p steady hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+
 * settling delay
-* the latch flips once the master copy reaches 0.95 iref, while the dac gate lines and the constant-gm outputs still move;
-* two master units discharge the cap for 40 to 60 ns before ready may rise
+* the latch flips at 0.85 iref, while the loops and the dac gate lines still move;
+* two master units discharge the cap for about 70 ns before ready may rise
 xdelay_reset ready_delay senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, recharges while the latch is set
 xdelay_switch ready_delay senseb delay_source vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
-xdelay_sink delay_source vbn_master vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.51p as=0.51p pd=4.02u ps=4.02u $ two master units, 1.3 uA
-xdelay_cap ready_delay vss cap_cmim w=25u l=25u $ 0.94 pF, so that ready waits out a supply that still rises after the references start
+xdelay_sink delay_source vbn_tail vss vss sg13_lv_nmos w=0.5u l=3.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about 1.3 uA once vbn_tail is up, so the delay waits for the end of the chain
+xdelay_cap ready_delay vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 xdelay_inv_n settled ready_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xdelay_inv_p settled ready_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+
+* ready gate
 xready_nand_p1 readyb ready_compare vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_p2 readyb settled vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
-xready_nand_n1 readyb ready_compare ready_stack vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_p3 readyb gm_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_p4 readyb steady vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n1 readyb ready_compare ready_stack vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_nand_n2 ready_stack settled ready_stack_low vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
-xready_nand_n3 ready_stack_low gm_ok vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n3 ready_stack_low gm_ok ready_stack_base vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
+xready_nand_n4 ready_stack_base steady vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xready_inv_n ready readyb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the synchroniser input
 xready_inv_p ready readyb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the synchroniser input
 
