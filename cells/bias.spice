@@ -44,8 +44,8 @@ xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06
 * while the latch is set a second feed and diode pair doubles the current that slews the pmos line, at the same ratio
 xpmos_boost_feed boost_feed vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 master units
 xpmos_boost_switch vbp_master sense boost_feed vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ on while the latch is set
-xpmos_boost_diode vbp_master vbp_master boost_source vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units
-xpmos_boost_supply boost_source senseb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ wide, a few mV at 40 uA
+xpmos_boost_diode boost_drain vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units
+xpmos_boost_close vbp_master senseb boost_drain vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ on the drain side, so its drop leaves the ratio alone
 
 * constant-gm reference
 * the amplifier holds both pmos drains at one voltage, so the two branches carry equal currents at any supply
