@@ -244,8 +244,9 @@ xready_load ready_compare ready_mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p a
 xready_tail ready_tail vbn_master vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.85p as=0.85p pd=6.7u ps=6.7u $ four units, 2.6 uA
 
 * supply rate
-* the cap current of a rising supply is mirrored against one pmos unit, so rate_out stays low while vdd
-* still rises faster than about 0.5 V/us; a step clears it within about 70 ns of its end
+* the cap current of a rising supply is mirrored against one pmos unit, so rate_out stays low while vdd rises
+* faster than about 0.65 V/us. The diode current decays as n Ut C / t, so rate_out clears 45 to 80 ns after a
+* 1 us ramp ends and 75 to 145 ns after a 100 ns one
 xrate_cap vdd rate cap_cmim w=18u l=18u $ 0.49 pF, 0.33 uA at 0.65 V/us
 xrate_diode rate rate vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ wide, so it stays in weak inversion and lets go fast
 xrate_mirror rate_out rate vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ twice the diode, trips at half the pmos unit
@@ -253,6 +254,7 @@ xrate_source rate_out vbp_master vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34
 xrate_release rate rate_out vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pulls the diode off once rate_out starts to rise, so it snaps
 
 * hold, while the supply rises and until ready has risen once
+* ready feeds back, so that a supply step after ready has risen cannot drop it
 xhold_nor_p1 hold_mid rate_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xhold_nor_p2 hold ready hold_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum gate
 xhold_nor_n1 hold rate_out vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum gate
@@ -262,7 +264,7 @@ xhold_inv_p steady hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2
 
 * settling delay
 * the latch flips at 0.85 iref, while the loops and the dac gate lines still move;
-* two master units discharge the cap for about 70 ns before ready may rise
+* a sink on vbn_tail discharges the cap, so the delay (55 to 75 ns) stretches while the dac lines are still low
 xdelay_reset ready_delay senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, recharges while the latch is set
 xdelay_switch ready_delay senseb delay_source vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
 xdelay_sink delay_source vbn_tail vss vss sg13_lv_nmos w=0.5u l=3.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about 1.3 uA once vbn_tail is up, so the delay waits for the end of the chain
