@@ -24,17 +24,6 @@ RAMPED_SUPPLY = [
 ]
 
 
-def bias_nodeset(instance="xbias"):
-    """Starting guesses near the running bias: its start-up latch and loops have a second,
-    dead, operating point that the solver can otherwise settle in."""
-    nodes = {"sense": "0", "senseb": "{vdd}", "vbn_master": "0.3", "vbn_cascode": "0.65",
-             "top": "1.0", "bottom": "0.6", "gm_gate": "{vdd-0.5}", "gm_out": "{vdd-0.5}",
-             "gm_diode": "0.26", "gm_drain": "0.26", "gm_hold": "{vdd}", "gm_kick": "0",
-             "ready_delay": "0", "settled": "{vdd}", "rate": "0", "rate_out": "{vdd}", "hold": "0",
-             "steady": "{vdd}"}
-    return ".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in nodes.items())
-
-
 class Corner:
     """The corner that signoff set up for this run, and where its files are."""
 
