@@ -4,9 +4,9 @@
 * pair 0, sign +
 * a pair of positive sign pulls from sum_n when its p input is high, so after the
 * common-gate inversion own p - own n rises through its crossing
-xpa0 sum_n in0p src0a vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u $ old w/l at half the length, a quarter of the preamp's gate load
-xpb0 sum_p in0n src0b vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xrdeg0 src0a src0b vss rppd w=2.5u l=15.3u $ the short pair is softer, so 10% less degeneration keeps the trim code centred
+xpa0 sum_n in0p src0a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u $ 3 ua/um, near the first cut, while the preamp sees a small gate
+xpb0 sum_p in0n src0b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xrdeg0 src0a src0b vss rppd w=2.5u l=18u $ it x rdeg of the first cut plus 6%, which centres the trim code
 * split tail of five nt units a side, so no dc drop across rdeg
 xtl0a mid0a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu0a src0a vbn_tail mid0a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
@@ -14,36 +14,36 @@ xtl0b mid0b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.3
 xtu0b src0b vbn_tail mid0b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 
 * pair 1, sign -
-xpa1 sum_p in1p src1a vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xpb1 sum_n in1n src1b vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xrdeg1 src1a src1b vss rppd w=2.5u l=15.3u
+xpa1 sum_p in1p src1a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xpb1 sum_n in1n src1b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xrdeg1 src1a src1b vss rppd w=2.5u l=18u
 xtl1a mid1a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu1a src1a vbn_tail mid1a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl1b mid1b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu1b src1b vbn_tail mid1b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 
 * pair 2, sign +
-xpa2 sum_n in2p src2a vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xpb2 sum_p in2n src2b vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xrdeg2 src2a src2b vss rppd w=2.5u l=15.3u
+xpa2 sum_n in2p src2a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xpb2 sum_p in2n src2b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xrdeg2 src2a src2b vss rppd w=2.5u l=18u
 xtl2a mid2a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu2a src2a vbn_tail mid2a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl2b mid2b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu2b src2b vbn_tail mid2b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 
 * pair 3, sign -
-xpa3 sum_p in3p src3a vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xpb3 sum_n in3n src3b vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xrdeg3 src3a src3b vss rppd w=2.5u l=15.3u
+xpa3 sum_p in3p src3a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xpb3 sum_n in3n src3b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xrdeg3 src3a src3b vss rppd w=2.5u l=18u
 xtl3a mid3a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu3a src3a vbn_tail mid3a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl3b mid3b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu3b src3b vbn_tail mid3b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 
 * pair 4, sign +
-xpa4 sum_n in4p src4a vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xpb4 sum_p in4n src4b vss sg13_lv_nmos w=8u l=0.15u ng=2 ad=0.72p as=1.44p pd=5u ps=10u
-xrdeg4 src4a src4b vss rppd w=2.5u l=15.3u
+xpa4 sum_n in4p src4a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xpb4 sum_p in4n src4b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
+xrdeg4 src4a src4b vss rppd w=2.5u l=18u
 xtl4a mid4a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu4a src4a vbn_tail mid4a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl4b mid4b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
