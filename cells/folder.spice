@@ -6,7 +6,7 @@
 * common-gate inversion own p - own n rises through its crossing
 xpa0 sum_n in0p src0a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u $ 3 ua/um, near the first cut, while the preamp sees a small gate
 xpb0 sum_p in0n src0b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg0 src0a src0b vss rppd w=2.5u l=18u $ it x rdeg of the first cut plus 6%, which centres the trim code
+xrdeg0 src0a src0b vss rppd w=2.5u l=18.5u $ it x rdeg of the first cut plus 9%, which centres the trim code
 * split tail of five nt units a side, so no dc drop across rdeg
 xtl0a mid0a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu0a src0a vbn_tail mid0a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
@@ -16,7 +16,7 @@ xtu0b src0b vbn_tail mid0b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd
 * pair 1, sign -
 xpa1 sum_p in1p src1a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
 xpb1 sum_n in1n src1b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg1 src1a src1b vss rppd w=2.5u l=18u
+xrdeg1 src1a src1b vss rppd w=2.5u l=18.5u
 xtl1a mid1a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu1a src1a vbn_tail mid1a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl1b mid1b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -25,7 +25,7 @@ xtu1b src1b vbn_tail mid1b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd
 * pair 2, sign +
 xpa2 sum_n in2p src2a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
 xpb2 sum_p in2n src2b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg2 src2a src2b vss rppd w=2.5u l=18u
+xrdeg2 src2a src2b vss rppd w=2.5u l=18.5u
 xtl2a mid2a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu2a src2a vbn_tail mid2a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl2b mid2b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -34,7 +34,7 @@ xtu2b src2b vbn_tail mid2b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd
 * pair 3, sign -
 xpa3 sum_p in3p src3a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
 xpb3 sum_n in3n src3b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg3 src3a src3b vss rppd w=2.5u l=18u
+xrdeg3 src3a src3b vss rppd w=2.5u l=18.5u
 xtl3a mid3a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu3a src3a vbn_tail mid3a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl3b mid3b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -43,7 +43,7 @@ xtu3b src3b vbn_tail mid3b vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd
 * pair 4, sign +
 xpa4 sum_n in4p src4a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
 xpb4 sum_p in4n src4b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg4 src4a src4b vss rppd w=2.5u l=18u
+xrdeg4 src4a src4b vss rppd w=2.5u l=18.5u
 xtl4a mid4a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtu4a src4a vbn_tail mid4a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtl4b mid4b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u

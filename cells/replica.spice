@@ -15,7 +15,7 @@ xrn vdd rn vss rppd w=1u l=34u
 * fold pair as in the folders
 xpa outp rp src_a vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
 xpb outn rn src_b vss sg13_lv_nmos w=16u l=0.3u ng=2 ad=1.4p as=2.9p pd=9u ps=18u
-xrdeg src_a src_b vss rppd w=2.5u l=18u
+xrdeg src_a src_b vss rppd w=2.5u l=18.5u
 xtla mid_a vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtua src_a vbn_tail mid_a vss sg13_lv_nmos w=8u l=0.3u m=5 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 xtlb mid_b vbn_tail vss vss sg13_lv_nmos w=1u l=1u m=5 ad=0.18p as=0.18p pd=2.36u ps=2.36u
