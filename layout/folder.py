@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # sizes, equal to cells/folder.spice (um)
 PAIR = dict(w=16, l=0.3, ng=2)
-RDEG = dict(w=2.5, l=17)
+RDEG = dict(w=2.5, l=18.5)
 TAIL_LOWER = dict(w=1, l=1, m=5)
 TAIL_UPPER = dict(w=8, l=0.3, m=5)
 SUM = dict(w=8, l=1, m=35, devices=5)
