@@ -87,16 +87,25 @@ Time step too small while the bias starts.
   track-and-hold, stopped the same way 0.6 to 0.8 ns after a strobe edge, and in the first cut
   its stop after calibration came while the replica's comparator resolved a near-zero input.
   In the final CI run the ramp at slow_hot stopped the same way at 82 ns, while the supply
-  was still rising, and ran through at trtol 3. Open: the cause is not proven; the next step
-  is to hold the comparators' latches in reset until ready, so that none regenerates from a
-  balanced state while the bias starts.
+  was still rising, and ran through at trtol 3. That deck, cut at 90 ns, stopped alone at
+  82.2 ns every time (71 s a run). With the strobe driver's input tied off, so that no latch
+  ever left reset, it ran through; with the strobe gated by ready it ran through 300 ns.
+  The clock generator now receives ready and holds the strobe low until ready rises, so no
+  latch regenerates from balance while the bias starts, and the logic's first strobe comes
+  with the fine signals biased. The calibration bench at typical gave the same figures with
+  it (28 clocks, code 21, range 0.996).
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
   slow_cold converges only through ngspice's transient fallback (source stepping reports a
   singular matrix at a ladder node), which the sign-off notes. Its figures (started = 1,
   margins of 72 to 75 degrees) look plausible, but a node may be unsettled. Two sets of
-  starting guesses did not cure it. Open.
+  starting guesses did not cure it. With every node guessed from the transient fallback's
+  solution, Newton converges directly at slow_cold. Six of the typical guesses (vbn_master,
+  vbn_cascode, vbp_master, vbn_tail, vbp_sum and gm_diode) lie 50 to 160 mV from the
+  slow_cold solution, and any one of them alone breaks convergence there. The two slow corners
+  share 1.08 V and ngspice takes no temperature in a parameter, so no nodeset written in vdd
+  fits both, and guesses interpolated in vdd made typical need source stepping. Open.
 
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
@@ -154,6 +163,16 @@ Settling of the held step.
   and mirror-diode nodes there, and the preamp outputs keep about 1 mV of a slower tail. The
   row judges the extracted folder and stays open with the layout.
 
+Run time of the settling bench.
+  With 10 ps steps over its 800 ns, the settling bench on the extracted folder did not finish
+  within its 30 minutes on a loaded machine. Steps of at most 100 ps, with the exit from the
+  settling band interpolated between time points, gave 2.492, 2.406 and 2.332 ns at typical
+  for crossings 16, 32 and 48, against 2.487, 2.432 and 2.353 ns with 25 ps steps, and the
+  whole bench (the search, then the extracted and the schematic folder) took 9 minutes. The
+  bench now also runs the folder's schematic in the same deck and prints how far the sampled
+  crossings move between the two (0.037 LSB at typical). Its holds start at 400 ns, since
+  ready now comes sooner.
+
 Clock phases.
   The clock generator's delays are plain inverter chains, so they scale with the corner: the
   sampling switch opens 63 ps after the bottom plate at typical, 95 ps at the slow corners and
@@ -208,6 +227,34 @@ Mirror area against settling.
   times. The summing node holds 175 fF of p1 units out of about 260 fF and gives 0.21 ns of the
   0.40 ns group delay of folder 0, and the mirror diode 0.16 ns. A PMOS cascode on the
   summing sources leaves the p1 units only 0.08 to 0.12 V.
+
+Short fold pairs.
+  The loaded preamp's output time constant is its load resistance times about 66 fF: about
+  23 fF of its own, 23 fF of fold-pair gate and the 20 fF coarse stand-in. Its inputs run in
+  weak inversion, so at a fixed current and gain only capacitance can be taken away. Scratch
+  decks at typical (ideal held input and bias, preamps and folder 0 into seven comparators,
+  crossing 32) gave 2.38 ns at code 21 for the sizes in use. Pairs of 8u x 0.3u gave 2.09 ns
+  but 12.7 against 14.6 uA/LSB, loads of 25.5 squares 1.98 ns at 10.1 uA/LSB, inputs of
+  16u x 1u 2.33 ns at 10.7 uA/LSB, and summing-source drains halved 2.35 ns. Pairs of
+  8u x 0.15u (the same W/L at a quarter of the area) with 10% less degeneration were then
+  run with ``signoff sim``: the settling bench gave 2.11, 2.50 (not settled), 2.39 and
+  1.85 ns at typical, slow_hot, slow_cold and fast_cold, but the ``matching`` bench over 20
+  draws gave a folder sigma of 0.301 against 0.244 LSB, so they were withdrawn. In a scratch
+  deck 1.5 times the preamp current with the short pairs gave 1.62 ns at typical, for about
+  1 mW more. At slow_hot the folder alone, driven by ideal steps at the hold edge, needs
+  1.51 ns from -7.8 LSB with no single node setting its tail (mirror-diode wire 0.08 ns,
+  summing drains 0.05 ns, a common-gate device twice as wide 0.05 ns), so a faster preamp
+  alone does not bring slow_hot to 1.6 ns. The fold pairs stay at 16u x 0.3u, and the
+  summing units share their drains.
+
+Replica target and the degeneration.
+  The replica bench put the target at codes 21.3, 8.6, 23.5 and 26.9 (typical, slow_hot,
+  slow_cold, fast_cold), so fast_cold lay above the plan's 25. The degeneration of the
+  folders and the replica is now 18.5 um long against 17 um, which moves every corner down by
+  about two codes (a scratch scan of the replica gave 19.0, 7.1, 20.9 and 24.2). Because the
+  ``matching`` bench sweeps at trim code 16, a lower calibrated code lowers the slope there,
+  and the folder sigma read 0.254 against 0.244 LSB over 20 draws; at the calibrated code the
+  slope and the mirror error both scale with the tail current.
 
 Matching
 --------
@@ -366,6 +413,54 @@ Slow ready after the DAC was doubled.
   Open: vbn_tail settles to 1% in 40 ns at slow_hot after a trim change and vbp_sum in 50 to
   67 ns, and the bias draws about 0.60 mA at typical against the plan's 0.45 mA.
 
+Dead parts in the ready comparator.
+  In draws 1 and 5 of the eight fixed-seed draws at slow_cold the master loop settled with its
+  resistor voltage 5.3% and 3.9% below the span, mostly from the top loop's 1u x 0.3u input
+  pair. The copy through the ready feed then stayed short of the 0.95 iref threshold, so the
+  latch never flipped and ready never rose: those parts were dead, not late. The ready
+  resistor is now 530 um long (13.7 master resistors), which puts the threshold at 0.85 iref,
+  more than five sigma of the master's mismatch below nominal. Every draw now raises ready:
+  eight at slow_cold and eight at typical on the startup bench (172 to 184 and 116 to 124 ns
+  after the supply reaches 90%), and eight at slow_cold on the calibration bench.
+
+Ready on a rising supply.
+  A fixed delay long enough for a 1 us ramp made ready 330 to 570 ns late on a 100 ns ramp, so
+  the 0.94 pF delay capacitor was removed. A 0.49 pF capacitor from the supply now feeds a
+  4u x 1u NMOS diode, whose mirror at twice the width works against one PMOS unit of
+  vbp_master, so rate_out stays low while the supply rises faster than about 0.65 V/us. After
+  a ramp the diode current decays as n Ut C / t, and rate_out clears 45 to 80 ns after a 1 us
+  ramp ends and 75 to 145 ns after a 100 ns one. A release device driven by rate_out makes
+  the edge snap; without it rate_out crawled near its threshold for about 80 ns. A NOR of
+  rate_out and ready holds ready low while the supply rises, and since ready feeds back into
+  it, a supply step after ready cannot drop it. The startup bench now also runs a 1 us ramp.
+  Ready comes 119, 180, 176 and 88 ns after the supply reaches 90% on a 100 ns ramp, and 60,
+  78, 63 and 46 ns after a 1 us ramp ends (typical, slow_hot, slow_cold, fast_cold).
+
+Start-up speed.
+  With the latch flipping at 0.85 iref, a delay sunk by two master units ran 56 ns at
+  typical and 67 to 71 ns at the slow corners. Its 0.5u x 3.5u sink now takes its gate from
+  vbn_tail, so the delay stretches while the DAC lines are still low, into 0.2 pF. The PMOS
+  line (about 6 pF of gates) slewed for about 50 ns, so while the latch is set a second feed
+  of 64 master units and a second 64-unit diode double its current at the same ratio. With
+  the boost diode's switch at its source, the switch's drop raised the line current and
+  vbn_tail overshot by 2% after the flip, so the switch sits on its drain. A 0.15u x 2u kick
+  on vbp_master carried 5 to 16 uA, and a 0.5u x 0.5u kick fired the ready comparator on the
+  kick alone and left the master dead at slow_cold; neither was kept. The constant-gm outputs
+  then settled last through a 7 to 9% overshoot, so its Miller capacitor is 0.29 pF with a
+  48 kohm zero resistor (margins 68.0 to 79.8 degrees at 8.0 to 13.6 MHz).
+
+Open items of the bias start.
+  On a 1 us ramp the latch flips while the supply still rises. The top loop, with 80 mV of
+  headroom at 1.08 V, leaves saturation only near the end of the ramp and recovers at its
+  3.4 MHz crossover, so at slow_hot the resistor voltage is still 4.6% and the vbn_tail unit
+  7.7% high when ready rises. The calibration bench still lands within 1.4% of its target at
+  every corner (0.996, 1.012, 0.994, 0.986). A 1 pF capacitor from the supply to top_gate
+  cured the slow ramp but delayed ready on a 100 ns ramp by about 80 ns at the slow corners,
+  and pushing a copy of the rate current into top_gate after the flip made both worse. On a
+  100 ns ramp the search ends 484 ns after the ramp starts at slow_cold, because the master
+  starts only near 1.08 V, against the plan's 400 ns. A supply that rises slower than about
+  0.65 V/us is not detected.
+
 Replica comparison without mirrors.
   The first cut compared the replica's pair through PMOS mirrors of 20 and 19 units and NMOS
   output mirrors into a fine comparator, whose errors were many trim codes. The pair's drains
@@ -394,15 +489,11 @@ Calibration on a slowly rising supply.
   bench at the four corners on branches), so it is not the replica's. A 1 pF capacitor from
   the constant-gm gate line to the supply, meant to make the PMOS gates follow the ramp, left
   the code at 15 at fast_cold and cost 10 to 15 degrees of that loop's margin, so it was
-  removed. The ready delay's capacitor is now 0.94 pF in place of 150 fF, so that ready waits
-  out a supply that still rises after the references have started. Ready now comes 420, 536,
-  571 and 329 ns after the supply reaches 90% (typical, slow_hot, slow_cold, fast_cold), and
-  the whole-converter records start at the 175th clock edge. Open: a supply that takes longer
-  than about 1 us to rise is not covered, and the start-up is again longer than the plan's
-  400 ns. Over 8 fixed-seed draws at slow_cold (``make calibration-draws``, recorded in
-  ``doc/calibration_draws.txt``) six draws gave 0.917 to 1.026 and two never raised ready
-  within the bench's 1.7 us, whose nominal ready comes at 1.37 us; whether ready is late or
-  never rises in those draws is not yet known.
+  removed. The ready delay's capacitor was then made 0.94 pF in place of 150 fF, so that
+  ready waited out a supply that still rose after the references had started, which made
+  ready 420 to 571 ns late on a 100 ns ramp. The supply rate detector (Ready on a rising
+  supply) replaced it. In that design two of eight fixed-seed draws at slow_cold never
+  raised ready (Dead parts in the ready comparator).
 
 Track-and-hold.
   The 120 ps bottom pulse did not reach the plate switches through 1u x 2u receivers, fixed
