@@ -93,7 +93,15 @@ Time step too small while the bias starts.
   The clock generator now receives ready and holds the strobe low until ready rises, so no
   latch regenerates from balance while the bias starts, and the logic's first strobe comes
   with the fine signals biased. The calibration bench at typical gave the same figures with
-  it (28 clocks, code 21, range 0.996).
+  it (28 clocks, code 21, range 0.996). It did not cure the stop: in the next whole run the
+  ramp at slow_hot stopped at 341.283 ns and ran through at trtol 3. That deck alone stopped
+  at the same instant (10 minutes a run), 1.2 ns after the first strobe that followed ready.
+  There all sixteen fine latches were still resolving together from near balance (both
+  sides near 0.49 V for 0.6 ns after the strobe), while the four coarse latches had
+  resolved within 0.7 ns. With the comparator and replica outputs received through bridges
+  of two thresholds (0.4 and 0.6 of the supply) in place of one, the deck stopped at the same
+  instant, so a lingering bridge input is not its cause. Open: the runner keeps the stopped
+  log and runs such a deck again at trtol 3.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
@@ -286,8 +294,69 @@ Transistor-level INL.
   and DNL against the 12.5 mV LSB. Two draws of the first cut were run (seeds 1 and 2,
   outside the recorded run). Seed 1 gave an INL of 2.77 LSB, DNL of 1.84 LSB and 8 missing
   codes, and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets. Seed 2
-  failed, because one comparator did not flip within +/-8 uA. ``make mismatch`` was not run
-  on the second revision, so ``doc/mismatch.txt`` is not recorded yet.
+  failed, because one comparator did not flip within +/-8 uA. On the second revision with
+  the extracted folder (before the bias's rate detector and the longer degeneration), the
+  first 11 draws of ``make mismatch`` gave an INL of 1.57, 0.90, 0.86, 0.95, 0.82, 1.16, 1.58,
+  0.69, 0.84, 1.01 and 1.17 LSB, DNL of 0.43 to 0.99 LSB and no missing codes; the run was
+  stopped there to free the cores for a whole run, at about 12 minutes a draw on a loaded
+  machine, so ``doc/mismatch.txt`` is not recorded on this revision. The INL exceeds 0.9 LSB
+  in 8 of the 11 draws, after the three matching attempts above.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench, the replica, folder settling, dnl and
+calibration benches at ff, 1.08 V, 110 C (fast_hot_low), ss, 1.32 V, 0 C (slow_cold_high) and
+tt with resistors and capacitors at wcs and at bcs (``benches/crossed.toml``), outside the
+sign-off. The comparator and track-and-hold figures below come from its run on the tree
+before the bias's rate detector and the longer degeneration, and all others from its run on
+this revision (schematic, with the folder extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - fast_hot_low
+     - slow_cold_high
+     - typ_passives_high
+     - typ_passives_low
+   * - dnl: DNL, trim code, smallest slope
+     - 0.80 LSB, 6, 4.3 uA/LSB
+     - 0.038 LSB, 23, 13.5 uA/LSB
+     - 0.037 LSB, 21, 12.5 uA/LSB
+     - 0.035 LSB, 17, 13.5 uA/LSB
+   * - calibration: range, code, clocks
+     - 1.053, 5, 28
+     - 0.989, 23, 28
+     - 1.003, 21, 28
+     - 1.000, 17, 28
+   * - folder settling, extracted (schematic)
+     - 2.43 (2.45) ns
+     - 2.49 (2.49) ns
+     - 2.50 (2.42) ns
+     - 2.30 (2.18) ns
+   * - crossing shift, extracted against schematic
+     - 0.135 LSB
+     - 0.077 LSB
+     - 0.078 LSB
+     - 0.039 LSB
+   * - comparator decision, held output
+     - 0.38 ns, 0.995
+     - 0.34 ns, 0.997
+     - 0.35 ns, 0.997
+     - 0.36 ns, 0.996
+
+Fold ends at ff, 1.08 V, 110 C.
+  The dnl bench gave 0.80 LSB at codes 4 and 5 and 0.31 LSB at code 60, against the 0.7 LSB
+  of the locked corners, and the code-63 edge lay 1.17 LSB low, with no missing code. The
+  search ends at code 5 to 6 there, so the tails carry about 0.68 of nominal, and the slope
+  at the end crossings falls to 4.3 uA/LSB against 13 to 14 elsewhere. This is the fold
+  collapse of the first cut in a milder form; it is listed, not mended. In the first
+  revision's run of the same corner the fine sweep stopped with a time step too small at
+  40 ns at node vbn_cmp while the supply rose; with the bias's rate detector it ran through.
+  The replica bench found its target at code 4.5 there (run before the longer degeneration)
+  and could not measure its comparator's offset, because at code 16 its ramp of +/-5 uA does
+  not reach balance.
 
 Layout
 ------

@@ -86,7 +86,7 @@ Python packages of `requirements.txt` first.
 | Command | What it does |
 |---|---|
 | `make sine` | The converter's main job: the whole converter from reset, calibration, then 128 samples of a -0.5 dBFS sine in bin 5 at the typical corner. It prints SNDR and power and writes the spectrum to `build/sine/sine_spectrum.png`. |
-| `make check` | The tests: builds the logic and the generated netlists, runs the unit tests of the measurement code, runs `signoff run signoff/bilfold.toml` whole, and prints `signoff/pending`. CI (`.ci/run`) runs exactly this. |
+| `make check` | The tests: builds the logic, the generated netlists and the folder's layout, runs the unit tests of the measurement code, runs `signoff run signoff/folder.toml` (the drawn folder: DRC, LVS, its own row and its layout fault) and `signoff run signoff/bilfold.toml` whole, and prints `signoff/pending`. CI (`.ci/run`) runs exactly this. |
 
 Other targets, none of them in CI:
 
@@ -96,13 +96,14 @@ Other targets, none of them in CI:
 | `make calibration-draws` | The calibration bench over 8 fixed-seed draws at slow_cold, recorded in `doc/calibration_draws.txt`. |
 | `make crossed` | Every block's shortest bench and the dnl and calibration benches at the crossed corners of `benches/crossed.toml` (ff at 1.08 V and 110 C, ss at 1.32 V and 0 C, tt with the passives at wcs and at bcs). |
 | `make replica-sweep` | The replica against every trim code at the four corners, recorded in `doc/replica_sweep.txt`. |
+| `make layout` | Draws the folder with `layout/folder.py` into `build/layout/folder.gds` (no GDS is committed). |
 
 `python3 -m bilfold.plots RUN/spec doc` redraws the datasheet's plots from a sign-off run
 folder.
 
 Tools, all found on the machine rather than copied into the project: ngspice 45 with its
-co-simulation library for Icarus (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, GNU make, and `signoff`.
+co-simulation library for Icarus (`ivlng`), Icarus Verilog 13, KLayout's Python module (the
+`$PYTHON_EXE` of the machine, or `KLAYOUT_PYTHON`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, GNU make, and `signoff`.
 
 `signoff` is the project's sign-off tool, and the project needs it: it runs every bench at
 the four corners of the specification, holds each figure to the locked limits, plants the
@@ -136,8 +137,9 @@ at that instant, and the track-and-hold's bootstrap was switching. Its cause is 
 | `rtl/` | `encoder.sv`, `trim_search.sv`, the top `bilfold_logic.sv`, and `bilfold_cosim.sv`, which wraps it into one input and one output vector for ngspice's `d_cosim`. |
 | `benches/` | Plain ngspice decks of the benches, the folder settling bench's circuit (`folder_settle.inc`) and the crossed-corner configuration (`crossed.toml`). |
 | `bilfold/` | Python: measurement code, the command benches (`dnl`, `calibration`, `matching`, `mismatch`, `folder_settle`, `replica_sweep`) and plots. |
-| `signoff/` | `bilfold.toml`, the locked `bilfold.limits.toml` (an unchanged copy) and `pending`. |
-| `tests/` | Unit tests of the measurement code, and the planted fault in `tests/faults/`. |
+| `layout/` | `folder.py`, the KLayout script that draws the folder from the kit's PCells. |
+| `signoff/` | `bilfold.toml`, the locked `bilfold.limits.toml` (an unchanged copy), `folder.toml` for the drawn folder, and `pending`. |
+| `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` (a wiring slip in the top level, a mirror unit routed to its neighbour's output in the layout). |
 | `doc/` | Datasheet, design notes, design review, the recorded replica sweep, plots. |
 
 ## Where the design leaves the plan
@@ -151,5 +153,9 @@ at that instant, and the track-and-hold's bootstrap was switching. Its cause is 
 - The folder tail unit is a self-cascode (nt), the summing-source unit P1 is 8u x 1u, the
   comparator's common-gate device is 32u x 0.5u with no cascode, and the `vbp_cg` replica
   drops 0.3 V. The design notes give the reasons.
-- The bias raises ready about 0.3 to 0.6 us after the supply reaches 90%, not within the
-  plan's 400 ns, so that calibration does not start on a supply that is still rising.
+- The clock generator receives `ready` and holds the comparators' strobe low until it rises.
+- The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so the
+  search ends about 480 ns after a 100 ns supply ramp at the slow corners, not within the
+  plan's 400 ns, and calibration does not start on a supply that is still rising.
+- The folder's schematic carries no wire loads, since it is simulated from its extracted
+  layout; the level above carries 40 fF for each fine signal's run to its comparator.
