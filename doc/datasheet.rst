@@ -8,10 +8,11 @@ twenty reference preamplifiers, four current-mode folders with current-mirror in
 by four, sixteen fine and four coarse current comparators, and a cyclic-thermometer encoder.
 A successive-approximation search calibrates the folder tail current at start-up.
 
-Every figure in this datasheet comes from the schematic in ngspice (junction areas and
-estimated wire loads, no extracted layout), from the whole sign-off run of ``make check`` or
-from ``signoff sim`` where a table says so, and each table names the bench. The Python model
-and the drawn folder are not built yet.
+Every figure in this datasheet comes from ngspice on transistors, with the folder simulated
+from its extracted layout (capacitance only) and every other block from its schematic with
+junction areas and estimated wire loads. The figures are from the whole sign-off run of
+``make check`` or from ``signoff sim`` where a table says so, and each table names the bench.
+The Python model is not built yet.
 
 Operation
 ---------
@@ -106,8 +107,7 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
 Performance
 -----------
 
-Converter figures, whole converter or fine path on transistors (schematic, the final CI run
-except the replica's target, from a ``signoff sim`` run):
+Converter figures, whole converter or fine path on transistors (the final CI run):
 
 .. list-table::
    :header-rows: 1
@@ -121,62 +121,77 @@ except the replica's target, from a ``signoff sim`` run):
      - Bench
    * - SNDR
      - 128 samples, bin 5, -0.5 dBFS
-     - 37.2 dB
+     - 37.1 dB
      - 
      - 
      - 
      - sine
    * - Power
      - 200 MS/s, with 0.48 mW budgeted for the logic
-     - 15.27 mW
+     - 14.78 mW
      - 
      - 
      - 
      - sine
    * - DNL, codes 1 to 62
      - searched trim
-     - 0.035 LSB
-     - 0.149 LSB
-     - 0.037 LSB
-     - 0.035 LSB
+     - 0.036 LSB
+     - 0.155 LSB
+     - 0.038 LSB
+     - 0.036 LSB
      - dnl
    * - Trim code after the search
      - 1 us supply ramp
+     - 19
+     - 7
      - 21
-     - 9
-     - 23
-     - 23
+     - 24
      - calibration
    * - Replica linear range / fold spacing
      - final code
+     - 1.000
+     - 0.998
+     - 1.000
      - 0.996
-     - 1.012
-     - 0.994
-     - 0.935
      - calibration
    * - Calibration time
      - from the later of reset release and ready
      - 28 clocks
      - 28 clocks
      - 28 clocks
-     - 28 clocks
+     - 33 clocks
      - calibration
    * - Smallest fine-signal slope at a crossing
      - searched trim
-     - 13.7 uA/LSB
-     - 7.7 uA/LSB
-     - 12.4 uA/LSB
-     - 18.0 uA/LSB
+     - 13.0 uA/LSB
+     - 7.4 uA/LSB
+     - 11.8 uA/LSB
+     - 17.1 uA/LSB
      - dnl
-   * - Folder settling to 1/4 LSB
+   * - Folder settling to 1/4 LSB, extracted
      - bin 59 sine held one LSB past a crossing
-     - 2.48 ns
-     - 2.49 ns
      - 2.50 ns
-     - 2.24 ns
+     - 2.45 ns
+     - not measured
+     - 2.23 ns
+     - folder_extracted
+   * - Folder settling to 1/4 LSB, schematic
+     - same run
+     - 2.39 ns
+     - 2.45 ns
+     - not measured
+     - 2.16 ns
+     - folder_extracted
+   * - Crossing shift, extracted against schematic
+     - sampled 2.5 ns after the hold edge
+     - 0.056 LSB
+     - 0.334 LSB
+     - not measured
+     - 0.024 LSB
      - folder_extracted
 
-Block figures:
+Block figures (the final CI run for the comparator, startup and stability benches; the
+track_hold and bias benches, which no row uses, from a ``signoff sim`` run of the same tree):
 
 .. list-table::
    :header-rows: 1
@@ -260,31 +275,59 @@ Block figures:
      - bias
    * - bias
      - start-up, master / constant-gm, from a 100 ns supply ramp
-     - 93 / 133 ns
-     - 112 / 116 ns
-     - 158 / 166 ns
-     - 76 / 98 ns
+     - 68 / 70 ns
+     - 125 / 89 ns
+     - 121 / 140 ns
+     - 53 / 86 ns
      - startup
    * - bias
+     - ready after the supply reaches 90% of a 100 ns ramp
+     - 119 ns
+     - 180 ns
+     - 176 ns
+     - 88 ns
+     - startup
+   * - bias
+     - ready after the end of a 1 us ramp
+     - 60 ns
+     - 78 ns
+     - 63 ns
+     - 46 ns
+     - startup
+   * - bias
+     - supply current
+     - 596 uA
+     - 548 uA
+     - 518 uA
+     - 668 uA
+     - bias
+   * - bias
      - phase margin of the worst of three loops
-     - 66.7 deg
-     - 77.7 deg
-     - 72.1 deg
-     - 62.2 deg
+     - 66.6 deg
+     - 78.1 deg
+     - 72.0 deg
+     - 62.1 deg
      - stability
 
 Over 20 fixed-seed draws at typical (bench ``matching``, the final CI run), the comparator's
 random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 32 has a
-sigma of 0.137 LSB and that of F0 against its preamp 0.244 LSB, against 0.12 and 0.20 LSB in
-the matching budget; an earlier run of 20 other draws gave 0.188 and 0.338 LSB. Over 8 draws
-the calibrated range stayed within 0.928 to 1.051 of its target.
+sigma of 0.186 LSB and that of F0 against its preamp 0.226 LSB, against 0.12 and 0.20 LSB in
+the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.244 to 0.338 LSB.
+Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target. Eleven draws of
+``make mismatch`` on the tree before the bias's rate detector and the longer degeneration
+gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/design_notes.rst``).
+
+At slow_cold the folder settling bench stops, because its track-and-hold kept tracking for
+about 1 ns after the first hold edge; at slow_hot the folder is still about one LSB from its
+final response at the strobe.
 
 Plots
 -----
 
 The plots are drawn by ``python3 -m bilfold.plots`` from the ``signoff sim`` runs of the
 bench named in each caption (schematic), and by ``python3 -m bilfold.spectrum`` for the
-spectrum. They come from the first cut and are not redrawn for the second revision yet.
+spectrum. The spectrum, fine signals, DNL and replica sweep come from the first cut and are
+not redrawn for the second revision yet. The layout is drawn by ``layout/folder.py``.
 
 .. figure:: sine_spectrum.png
 
@@ -305,3 +348,9 @@ spectrum. They come from the first cut and are not redrawn for the second revisi
 
    The replica's comparison against the trim code at the four corners. The search keeps a bit
    while the difference is positive (bench ``replica_sweep``).
+
+.. figure:: folder_layout.png
+
+   One folder with its interpolator mirror, 128 x 98.7 um: the two mirror arrays at the
+   bottom, the tails, the degenerated pairs (ABBA with dummies), and the summing sources and
+   common-gate buffers at the top (``make layout``).

@@ -369,7 +369,7 @@ Folder layout.
   centre and those of one unit half a pitch, because single and triple units cannot be
   centred in one row; both sides use the same order, so a gradient moves both sides alike.
   The 35 summing units of a side are five devices of seven fingers, interleaved with the
-  other side's. The cell is 128 x 97 um (``signoff run signoff/folder.toml``: zero DRC
+  other side's. The cell is 128 x 98.7 um (``signoff run signoff/folder.toml``: zero DRC
   errors, LVS match, 79 devices after merging).
 
 Wire loads against LVS.

@@ -65,10 +65,11 @@ still open is listed in ``signoff/pending``.
    * - 7
      - Folder mirror too slow: 2.4 ns to a quarter LSB at typical, 1.2 LSB left at slow_hot.
      - serious
-     - Small mirror units (1u x 0.2u) and the bottom plate regrounded about 120 ps after the
-       edge.
-     - ``folder_extracted`` settle figure on the schematic at every corner. The extracted
-       layout is still to come.
+     - Mirror units of 2u x 0.4u at a fold current of 100 uA, and the bottom plate regrounded
+       about 120 ps after the edge. The folder is drawn (``layout/folder.py``) and every bench
+       simulates its extracted layout.
+     - ``folder_extracted`` on the extracted folder at every corner (open, listed; three
+       attempts in the design notes).
    * - 8
      - SNDR and INL budgets left 0.38 LSB rms beyond quantisation, and the first shares gave
        INL near 1 LSB.
@@ -133,13 +134,14 @@ reading of the plan.
      - Folds collapsed at ff, 1.08 V, 110 C, because the weak-inversion preamps' gain fell as 1/T.
      - serious
      - Preamps biased from a constant-gm reference with bleed sources.
-     - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes;
+     - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes, where
+       ff, 1.08 V, 110 C still gives 0.80 LSB of DNL at the fold ends (listed);
        ``calibration_code`` at every corner.
    * - 15
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
      - serious
-     - Records start at the 110th clock edge once the bias is ready sooner. Matching draws
-       are short block runs.
+     - The bias raises ready once the supply stops rising, and the records start at the
+       105th clock edge. Matching draws are short block runs.
      - The README's measured CI time.
    * - 16
      - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).
@@ -150,9 +152,12 @@ reading of the plan.
    * - 17
      - The enlarged mirror misses 2.0 ns at slow_hot with a bin 59 input.
      - serious
-     - The settling bench is now driven by a bin 59 sine and judged against the final
-       response to the held input. The schematic does not yet settle within the hold.
-     - ``folder_extracted`` at every corner (open, listed).
+     - The settling bench is driven by a bin 59 sine, judged against the final response to
+       the held input, and runs the extracted folder and its schematic in the same run. Three
+       attempts (more preamp current, larger inputs, short fold pairs) are recorded; the
+       extracted folder still takes 2.2 to 2.5 ns.
+     - ``folder_extracted`` at every corner, rows ``folder_settle`` and ``folder_crossings``
+       (open, listed).
    * - 18
      - Preamp inputs leave saturation at slow_hot under a constant-gm bias.
      - serious

@@ -21,12 +21,13 @@ clk --50 ohm--> clock_generator --> sampling phases, comparator strobe, digital 
 
 ## Results
 
-Every figure below is from the schematic (transistors, with junction areas and estimated wire
-loads) in ngspice 45, from the whole `signoff run` of `make check` on a clean clone of this
-tree (the final CI run, 59.5 minutes on 8 cores, verdict SIGNOFF OPEN), unless a row names
-another run. No layout is drawn yet, and the Python model is not built yet, so no figure
-comes from an extracted layout or the model. The limits are the specification's
-(`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
+Every figure below comes from ngspice 45 on transistors, with the folder simulated from its
+extracted layout (KLayout drawing, Magic extraction of capacitance through `signoff`) and
+every other block from its schematic with junction areas and estimated wire loads. Unless a
+row names another run, the figures are from the whole `signoff run` of `make check` on a
+clean clone (the final CI run, verdict SIGNOFF OPEN). The Python model is not built yet, so
+no figure comes from it. The limits are the specification's (`signoff/bilfold.limits.toml`),
+except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -34,49 +35,59 @@ comes from an extracted layout or the model. The limits are the specification's
 | Ramp: last code | 63 at least | 63 | 63 | 63 | 63 | `ramp` |
 | Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
 | Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
-| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.039 | 0.040 | `ramp` |
-| DNL, codes 1 to 62 | 0.7 LSB | 0.035 | 0.149 | 0.037 | 0.035 | `dnl`, fine path at the corner's trim |
+| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.040 | 0.040 | `ramp` |
+| DNL, codes 1 to 62 | 0.7 LSB | 0.036 | 0.155 | 0.038 | 0.036 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
-| Smallest fine slope at a crossing | | 13.7 | 7.7 | 12.4 | 18.0 uA/LSB | `dnl` |
-| Calibration settling | 40 clocks | 28 | 28 | 28 | 28 | `calibration`, 1 us supply ramp |
-| Replica linear range / target | 0.9 to 1.1 | 0.996 | 1.012 | 0.994 | 0.935 | `calibration` |
-| Final trim code (project's row) | 2 to 29 | 21 | 9 | 23 | 23 | `calibration` |
-| Replica target code (plan: 6 to 25) | | 21.3 | 8.6 | 23.5 | 26.9 | `replica` code sweep, a `signoff sim` run |
-| Bias start-up, master / constant-gm | 1000 ns | 93 / 133 | 112 / 116 | 158 / 166 | 76 / 98 | `startup` |
-| Bias ready after the supply at 90% | | 420 | 535 | 571 | 329 ns | `startup` |
-| Bias phase margin, worst of three loops | 45 degrees | 66.7 | 77.7 | 72.1 | 62.2 | `stability` |
+| Smallest fine slope at a crossing | | 13.0 | 7.4 | 11.8 | 17.1 uA/LSB | `dnl` |
+| Calibration settling | 40 clocks | 28 | 28 | 28 | 33 | `calibration`, 1 us supply ramp |
+| Replica linear range / target | 0.9 to 1.1 | 1.000 | 0.998 | 1.000 | 0.996 | `calibration` |
+| Final trim code (project's row) | 2 to 29 | 19 | 7 | 21 | 24 | `calibration` |
+| Bias start-up, master / constant-gm | 1000 ns | 68 / 70 | 125 / 89 | 121 / 140 | 53 / 86 | `startup` |
+| Ready after the supply at 90%, 100 ns ramp | | 119 | 180 | 176 | 88 ns | `startup` |
+| Ready after the end of a 1 us ramp | | 60 | 78 | 63 | 46 ns | `startup` |
+| Bias phase margin, worst of three loops | 45 degrees | 66.6 | 78.1 | 72.0 | 62.1 | `stability` |
 | Comparator decision | 0.6 ns (plan) | 0.35 | 0.57 | 0.56 | 0.24 | `comparator` |
 | Comparator held output (project's row) | 0.9 of vdd | 0.997 | 0.997 | 0.997 | 0.996 | `comparator` |
-| Folder settling, schematic, bin 59 | 2.0 ns (for the extracted folder) | 2.48 | 2.49 | 2.50 | 2.24 | `folder_extracted` (open) |
-| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.2 | | | | `sine`, whole converter with its logic |
-| Power at 200 MS/s | 16 mW at typ | 15.27 | | | | `sine` |
+| Folder settling, extracted, bin 59 | 2.0 ns | 2.50 | 2.45 | not measured | 2.23 | `folder_extracted` (open) |
+| Folder settling, schematic, same run | 1.6 ns (plan) | 2.39 | 2.45 | not measured | 2.16 | `folder_extracted` |
+| Crossing shift, extracted against schematic | 0.25 LSB | 0.056 | 0.334 | not measured | 0.024 | `folder_extracted` (open) |
+| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
+| Power at 200 MS/s | 16 mW at typ | 14.78 | | | | `sine` |
 
 Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
 against the plan's matching budget, and the `calibration` bench over 8 draws:
 
-| Row | Limit | Final CI run | Earlier run | First cut |
+| Row | Limit | Final CI run | Earlier runs | First cut |
 |---|---|---|---|---|
-| Preamp 32 crossing, input referred | 0.12 LSB | 0.137 (open) | 0.188 | 0.197 |
-| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.244 (open) | 0.338 | 0.643 |
-| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073 | 15 of 20 draws unresolved |
-| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.928 to 1.051 | slow_cold, `make calibration-draws`: 0.917 to 1.026 in 6 draws, 2 never ready | codes 0 to 31 in 4 draws |
+| Preamp 32 crossing, input referred | 0.12 LSB | 0.186 (open) | 0.137, 0.188 | 0.197 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.226 (open) | 0.244, 0.254, 0.338 | 0.643 |
+| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073, 0.076 | 15 of 20 draws unresolved |
+| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.948 to 1.013 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
 
-The earlier run of the matching rows came before the bias's start-up changes; its draws are
-therefore other draws of the same fine path, and the two sigmas show how far 20 draws
-scatter. The folder settling bench reports 2.5 ns when the outputs are not within a quarter
-LSB of their final response by the end of the hold, which is the case at typical, slow_hot
-and slow_cold.
+The draws of each run are other draws of the same fine path whenever a block that the bench
+holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
+scatter. At slow_cold the folder settling bench stopped, because the held input lay 4 LSB
+from where it should: the track-and-hold kept tracking for about 1 ns after the first hold
+edge there, whose cause is not found. At slow_hot the folder is still about one LSB from its
+final response at the strobe, which is also why its sampled crossings move by 0.33 LSB
+between the extracted folder and its schematic.
 
-The power is the simulated supply and reference power (14.79 mW, of which 0.12 mW from the
+The power is the simulated supply and reference power (14.30 mW, of which 0.12 mW from the
 references) plus the plan's 0.48 mW budget for the logic, which runs in Icarus and draws
-nothing in the simulation. It meets the 16 mW limit but not the plan's aim of 14 mW. Not
-built yet, and open in `signoff/pending`: INL over 20 draws, SNDR and SFDR in bin 59 and the
-model's agreement (all from the model), the extracted folder's settling and crossings, and
-the logic's bench, reset test and flow.
+nothing in the simulation. It meets the 16 mW limit but not the plan's aim of 14 mW.
 
-Rows that are not met, or not built yet, are listed in `signoff/pending` with their reasons.
-The attempts on the matching rows and the settling are in `doc/design_notes.rst`, and
-`doc/design_review.rst` maps each finding of the plan's reviews to the run that covers it.
+Outside CI, `make crossed` ran the block benches, the folder settling, dnl and calibration
+benches at four crossed corners; the dnl bench gives 0.80 LSB at the fold ends at ff, 1.08 V,
+110 C, and every other figure holds there (`doc/design_notes.rst`, Crossed corners). The
+drawn folder passes DRC and LVS in `signoff run signoff/folder.toml` (128 x 98.7 um).
+
+Not built yet, and open in `signoff/pending`: INL over 20 draws, SNDR and SFDR in bin 59 and
+the model's agreement (all from the model), and the logic's bench, reset test and flow. Rows
+that are not met are listed there with their reasons; the attempts on the matching rows and
+the settling are in `doc/design_notes.rst`, and `doc/design_review.rst` maps each finding of
+the plan's reviews to the run that covers it.
+
+![Layout of one folder](doc/folder_layout.png)
 
 ## Running
 
