@@ -317,8 +317,9 @@ Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target. El
 ``make mismatch`` on the tree before the bias's rate detector and the longer degeneration
 gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/design_notes.rst``).
 
-At slow_cold the folder settling bench stops, because its track-and-hold kept tracking for
-about 1 ns after the first hold edge; at slow_hot the folder is still about one LSB from its
+At slow_cold the folder settling bench stops, because the held input lands 4.03 LSB past
+crossing 16 against the bench's guard of 4 LSB (the held value follows the sine for about
+0.2 ns after the hold edge); at slow_hot the folder is still about one LSB from its
 final response at the strobe.
 
 Plots

@@ -181,6 +181,15 @@ Run time of the settling bench.
   crossings move between the two (0.037 LSB at typical). Its holds start at 400 ns, since
   ready now comes sooner.
 
+Held input at slow_cold.
+  With the extracted folder and the bias's rate detector, the settling bench stops at
+  slow_cold: the held input lands 4.03 LSB past crossing 16, against the bench's guard of
+  4 LSB, which keeps a held value inside the fold's linear range, where the slope of each
+  output can be taken. The held value follows the bin 59 sine (17 LSB/ns there) for about
+  0.2 ns after the hold edge, both at 100 ps and at 25 ps steps. Open: the hold edges are
+  placed from the ideal sine, so at the slow corners they should lead by the track-and-hold's
+  own delay.
+
 Clock phases.
   The clock generator's delays are plain inverter chains, so they scale with the corner: the
   sampling switch opens 63 ps after the bottom plate at typical, 95 ps at the slow corners and

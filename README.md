@@ -66,9 +66,9 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 
 The draws of each run are other draws of the same fine path whenever a block that the bench
 holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
-scatter. At slow_cold the folder settling bench stopped, because the held input lay 4 LSB
-from where it should: the track-and-hold kept tracking for about 1 ns after the first hold
-edge there, whose cause is not found. At slow_hot the folder is still about one LSB from its
+scatter. At slow_cold the folder settling bench stopped, because the held input landed 4.03 LSB past
+crossing 16 against the bench's guard of 4 LSB: the held value follows the sine for about
+0.2 ns after the hold edge there, where the sine moves 17 LSB/ns. At slow_hot the folder is still about one LSB from its
 final response at the strobe, which is also why its sampled crossings move by 0.33 LSB
 between the extracted folder and its schematic.
 
