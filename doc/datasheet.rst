@@ -252,13 +252,6 @@ track_hold and bias benches, which no row uses, from a ``signoff sim`` run of th
      - 62 uA
      - 82 uA
      - comparator
-   * - replica
-     - target code of the comparison
-     - 21.3
-     - 8.6
-     - 23.5
-     - 26.9
-     - replica
    * - bias
      - master current
      - 40.0 uA
@@ -320,7 +313,9 @@ gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/desi
 At slow_cold the folder settling bench stops, because the held input lands 4.03 LSB past
 crossing 16 against the bench's guard of 4 LSB (the held value follows the sine for about
 0.2 ns after the hold edge); at slow_hot the folder is still about one LSB from its
-final response at the strobe.
+final response at the strobe. The replica bench and its code sweep were not run on this
+revision; the search's final codes (19, 7, 21 and 24) place the replica's target inside
+codes 6 to 25 at every corner.
 
 Plots
 -----
