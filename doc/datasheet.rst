@@ -313,9 +313,9 @@ gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/desi
 At slow_cold the folder settling bench stops, because the held input lands 4.03 LSB past
 crossing 16 against the bench's guard of 4 LSB (the held value follows the sine for about
 0.2 ns after the hold edge); at slow_hot the folder is still about one LSB from its
-final response at the strobe. The replica bench and its code sweep were not run on this
-revision; the search's final codes (19, 7, 21 and 24) place the replica's target inside
-codes 6 to 25 at every corner.
+final response at the strobe. ``make replica-sweep`` (``doc/replica_sweep.txt``) puts the
+replica's target at codes 18.97, 7.05, 20.94 and 24.15 at typ, slow_hot, slow_cold and
+fast_cold, inside the plan's 6 to 25.
 
 Plots
 -----

@@ -42,6 +42,7 @@ except the rows marked as the project's own.
 | Calibration settling | 40 clocks | 28 | 28 | 28 | 33 | `calibration`, 1 us supply ramp |
 | Replica linear range / target | 0.9 to 1.1 | 1.000 | 0.998 | 1.000 | 0.996 | `calibration` |
 | Final trim code (project's row) | 2 to 29 | 19 | 7 | 21 | 24 | `calibration` |
+| Replica target code (plan: 6 to 25) | | 18.97 | 7.05 | 20.94 | 24.15 | `make replica-sweep` |
 | Bias start-up, master / constant-gm | 1000 ns | 68 / 70 | 125 / 89 | 121 / 140 | 53 / 86 | `startup` |
 | Ready after the supply at 90%, 100 ns ramp | | 119 | 180 | 176 | 88 ns | `startup` |
 | Ready after the end of a 1 us ramp | | 60 | 78 | 63 | 46 ns | `startup` |
