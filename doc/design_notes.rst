@@ -268,7 +268,7 @@ Replica target and the degeneration.
   The replica bench put the target at codes 21.3, 8.6, 23.5 and 26.9 (typical, slow_hot,
   slow_cold, fast_cold), so fast_cold lay above the plan's 25. The degeneration of the
   folders and the replica is now 18.5 um long against 17 um, which moves every corner down by
-  about two codes (a scratch scan of the replica gave 19.0, 7.1, 20.9 and 24.2). Because the
+  about two codes (``make replica-sweep``: 18.97, 7.05, 20.94 and 24.15). Because the
   ``matching`` bench sweeps at trim code 16, a lower calibrated code lowers the slope there,
   and the folder sigma read 0.254 against 0.244 LSB over 20 draws; at the calibrated code the
   slope and the mirror error both scale with the tail current.
