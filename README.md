@@ -25,7 +25,7 @@ Every figure below comes from ngspice 45 on transistors, with the folder simulat
 extracted layout (KLayout drawing, Magic extraction of capacitance through `signoff`) and
 every other block from its schematic with junction areas and estimated wire loads. Unless a
 row names another run, the figures are from the whole `signoff run` of `make check` on a
-clean clone (the final CI run, verdict SIGNOFF OPEN). The Python model is not built yet, so
+clean clone (the final CI run: SIGNOFF PASS for the folder, SIGNOFF OPEN for the converter). The Python model is not built yet, so
 no figure comes from it. The limits are the specification's (`signoff/bilfold.limits.toml`),
 except the rows marked as the project's own.
 
@@ -124,21 +124,26 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
-The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 59.5 minutes.
-In it each whole-converter ramp (1388 ns) took about 25 minutes and the sine (1528 ns, started
-after the ramps) about 35 minutes; the ramp at slow_hot stopped with a time step too small at
-82 ns, while the supply was still rising, and ran through at trtol 3, which made it 32
-minutes. The folder settling bench took about 20 minutes a corner, the dnl bench 4 and the
-calibration bench 3 (8 draws at typical beside it), the matching draws about a minute each,
-and the planted fault 4 minutes.
+The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 61.3
+minutes, against the aim of 60. For its last 20 minutes, while it ran only its last two decks
+and then its planted fault, `make replica-sweep` and `make calibration-draws` ran beside it
+(up to six more processes). In it the whole-converter ramps
+(1038 ns) at typ, slow_cold and fast_cold took 31 to 32 minutes each and the sine (1178 ns)
+38 minutes, all with the other benches sharing the 8 cores, so the aim of 20 minutes for
+each whole-converter transient on one core is not met. The ramp at slow_hot stopped with a
+time step too small at 341.3 ns, after 9 minutes, and ran through at trtol 3, which made it
+50 minutes. The folder settling bench took 6 to 9 minutes a corner (the search, then the
+extracted and the schematic folder), the dnl bench 5 to 6 and the calibration bench 4, the
+matching draws about a minute each, and the planted fault about 5 minutes.
 
-The aim of 20 minutes for each whole-converter transient on one core is not shown: the decks
-ran with other runs on the same cores, and since the bias's ready now waits out a slowly
-rising supply the records start at the 175th clock edge. A deck with the logic that stops
-with a time step too small is run again at trtol 3 and then 1, and each stopped log is kept.
-Such a stop was reproduced alone (the ramp at typical, 120.7 ns, 0.3 ns after a strobe edge
-while the bias was starting): every comparator's latch was resolving from a balanced state
-at that instant, and the track-and-hold's bootstrap was switching. Its cause is not found
+The records now start at the 105th clock edge, since the search ends about 480 ns after the
+supply ramp at the slow corners. The extracted folder made each transient slower than the
+schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp in the run before,
+against 31 minutes for 1038 ns now). A deck with the logic that stops with a time step too
+small is run again at trtol 3 and then 1, and each stopped log is kept. The stop at slow_hot
+was reproduced alone: it comes 1.2 ns after the first strobe that follows ready, while all
+sixteen fine latches resolve slowly together; holding the strobe until ready and a
+two-threshold bridge on the comparator outputs did not remove it, and its cause is not found
 (see the design notes).
 
 ## Layout of the project
