@@ -306,7 +306,8 @@ Over 20 fixed-seed draws at typical (bench ``matching``, the final CI run), the 
 random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 32 has a
 sigma of 0.186 LSB and that of F0 against its preamp 0.226 LSB, against 0.12 and 0.20 LSB in
 the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.244 to 0.338 LSB.
-Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target. Eleven draws of
+Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target, and within
+0.930 to 1.032 over 8 draws at slow_cold (``make calibration-draws``, ``doc/calibration_draws.txt``). Eleven draws of
 ``make mismatch`` on the tree before the bias's rate detector and the longer degeneration
 gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/design_notes.rst``).
 

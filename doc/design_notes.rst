@@ -499,7 +499,9 @@ Dead parts in the ready comparator.
   resistor is now 530 um long (13.7 master resistors), which puts the threshold at 0.85 iref,
   more than five sigma of the master's mismatch below nominal. Every draw now raises ready:
   eight at slow_cold and eight at typical on the startup bench (172 to 184 and 116 to 124 ns
-  after the supply reaches 90%), and eight at slow_cold on the calibration bench.
+  after the supply reaches 90%), and eight at slow_cold on the calibration bench, whose
+  recorded run on this revision (``make calibration-draws``) gave a calibrated range of
+  0.930 to 1.032 and codes 18 to 25.
 
 Ready on a rising supply.
   A fixed delay long enough for a 1 us ramp made ready 330 to 570 ns late on a 100 ns ramp, so

@@ -64,6 +64,7 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 | F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.226 (open) | 0.244, 0.254, 0.338 | 0.643 |
 | Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073, 0.076 | 15 of 20 draws unresolved |
 | Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.948 to 1.013 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
+| Calibrated range over 8 draws at slow_cold, `make calibration-draws` | 0.9 to 1.1 | 0.930 to 1.032, every draw ready | 0.917 to 1.026 in 6 draws, 2 never ready | |
 
 The draws of each run are other draws of the same fine path whenever a block that the bench
 holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
