@@ -305,11 +305,13 @@ Transistor-level INL.
   codes, and 1.71 LSB, 1.15 LSB and 2 missing codes before the comparator offsets. Seed 2
   failed, because one comparator did not flip within +/-8 uA. On the second revision with
   the extracted folder (before the bias's rate detector and the longer degeneration), the
-  first 11 draws of ``make mismatch`` gave an INL of 1.57, 0.90, 0.86, 0.95, 0.82, 1.16, 1.58,
-  0.69, 0.84, 1.01 and 1.17 LSB, DNL of 0.43 to 0.99 LSB and no missing codes; the run was
-  stopped there to free the cores for a whole run, at about 12 minutes a draw on a loaded
-  machine, so ``doc/mismatch.txt`` is not recorded on this revision. The INL exceeds 0.9 LSB
-  in 8 of the 11 draws, after the three matching attempts above.
+  first 11 draws of ``make mismatch`` gave an INL of 0.69 to 1.58 LSB. With the bias's rate
+  detector and the longer degeneration (commit 224b061, folder extracted), ``make mismatch``
+  recorded all 20 draws in ``doc/mismatch.txt``. The INL is 0.64 to 1.83 LSB (median 0.96,
+  13 of 20 draws over 0.9 LSB) and the DNL 0.45 to 1.01 LSB. Draw 10 misses two codes. Before
+  the comparator offsets the fine path alone gives 0.63 to 1.58 LSB of INL and no missing
+  code, so the mirror and preamp errors carry most of it. The INL still exceeds 0.9 LSB after
+  the three matching attempts above, and the per-channel trim of the plan is not built.
 
 Crossed corners
 ---------------
