@@ -44,6 +44,12 @@ xresetan an clock vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 xresetlp lp clock vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xresetap
 xresetln ln clock vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xresetap
 
+* latch tilt
+* Equal inputs leave the latch balanced for about 0.8 ns. At slow_hot every fine input is off for
+* about 40 ns after ready, and sixteen latches leaving balance together stopped the converter
+* deck with a time step too small. The extra load decides such a latch high within about 0.6 ns.
+xtilt lp vss cparasitic c=0.05f ; smallest tried from 0.05 to 1 fF, 0.1 to 0.2 uA of offset
+
 * output latch
 * the latch sides drive only inverters, whose load does not depend on the held decision.
 * Their threshold sits near mid-supply, so only the side that regeneration pulls to ground
