@@ -91,17 +91,32 @@ Time step too small while the bias starts.
   82.2 ns every time (71 s a run). With the strobe driver's input tied off, so that no latch
   ever left reset, it ran through; with the strobe gated by ready it ran through 300 ns.
   The clock generator now receives ready and holds the strobe low until ready rises, so no
-  latch regenerates from balance while the bias starts, and the logic's first strobe comes
-  with the fine signals biased. The calibration bench at typical gave the same figures with
+  latch regenerates from balance while the bias starts. The calibration bench at typical gave the same figures with
   it (28 clocks, code 21, range 0.996). It did not cure the stop: in the next whole run the
-  ramp at slow_hot stopped at 341.283 ns and ran through at trtol 3. That deck alone stopped
-  at the same instant (10 minutes a run), 1.2 ns after the first strobe that followed ready.
-  There all sixteen fine latches were still resolving together from near balance (both
-  sides near 0.49 V for 0.6 ns after the strobe), while the four coarse latches had
-  resolved within 0.7 ns. With the comparator and replica outputs received through bridges
-  of two thresholds (0.4 and 0.6 of the supply) in place of one, the deck stopped at the same
-  instant, so a lingering bridge input is not its cause. Open: the runner keeps the stopped
-  log and runs such a deck again at trtol 3.
+  ramp at slow_hot stopped at 341.283 ns and ran through at trtol 3. With the comparator and
+  replica outputs received through bridges of two thresholds (0.4 and 0.6 of the supply) in
+  place of one, the deck stopped at the same instant, so a lingering bridge input is not its
+  cause.
+
+Balanced latches after ready at slow_hot.
+  The ramp deck at slow_hot, cut at 345 ns, stopped alone at 341.283 ns (step 1.25e-21 s)
+  after 1313 Newton iterations on its last time point, 0.88 ns after the second strobe that
+  followed ready. With the comparator and coarse outputs taken off the logic's bridges it
+  stopped at the same instant. Ready had risen at 335.2 ns while the folders' summing nodes
+  were still at 0.03 to 0.35 V, so the common-gate buffers and the interpolator mirrors
+  carried no current, and both loads of every fine comparator sat at the supply. The sixteen
+  nominal latches then had exactly equal inputs, fell to 0.48 V together and left balance only
+  through round-off, about 0.8 ns after the strobe. The solver took steps of 80 to 90 ps
+  through that regeneration, and the step after a 0.22 V move of every latch never converged.
+  A 0.05 fF load on one side of each comparator's latch now decides a latch with equal inputs
+  high about 0.6 ns after the strobe. It costs 0.1 uA of offset at typical and the slow
+  corners and 0.2 uA at fast_cold (comparator bench, 0.1 uA grid), and 0.1 to 1 fF decided
+  sooner with 0.2 to 0.5 uA. With it the cut deck ran through 445 ns (10.9 minutes), decision
+  times and held outputs are unchanged, the comparator offset sigma over 20 draws is still
+  0.073 LSB, and the calibration bench at typical gives 28 clocks, code 19, range 1.000. The
+  summing nodes at slow_hot came up only about 40 ns after ready (0.73 V at 385 ns), so the
+  fine path is not yet biased when the bias reports ready there; the trim search reads the
+  replica, not the folders, and the records start much later, so no figure depends on it.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
