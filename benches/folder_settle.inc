@@ -1,6 +1,8 @@
 * track-and-hold, all 20 preamps, folder 0 and comparator loads, for the folder settling bench;
-* the bench adds the supply, the clock, the input, the trim code and the analysis
+* the bench adds the supply, the clock, the input, the trim code and the analysis, and its
+* aperture run takes the front section alone
 
+.lib front
 vrt vrt 0 1.05
 vrb vrb 0 0.55
 rclk clk_source clk 50
@@ -75,7 +77,9 @@ xcd_n_t64 an_t64 0 cparasitic c=20f
 xpre_t68 hp hn t68 t_m4 ap_t68 an_t68 vbn_pre vbp_pre vdd 0 preamp
 xcl_p_t68 ap_t68 0 cparasitic c=25f
 xcl_n_t68 an_t68 0 cparasitic c=25f
+.endl front
 
+.lib folder
 xfold ap_t0 an_t0 ap_t16 an_t16 ap_t32 an_t32 ap_t48 an_t48 ap_t64 an_t64 vbn_tail vbp_sum vbp_cg
 + own4p own4n own3p own3n own2p own2n own1p own1n prev1p prev1n prev2p prev2n prev3p prev3n vdd 0 folder
 
@@ -117,3 +121,4 @@ xcmp_prev2 cmp_prev2p cmp_prev2n strobe vbn_cmp out_prev2 outb_prev2 vdd 0 compa
 vsense_prev3p cmp_prev3p prev3p 0
 vsense_prev3n cmp_prev3n prev3n 0
 xcmp_prev3 cmp_prev3p cmp_prev3n strobe vbn_cmp out_prev3 outb_prev3 vdd 0 comparator
+.endl folder

@@ -1,9 +1,13 @@
 """Folder settling bench: folder 0 behind the track-and-hold and all twenty preamps, at the trim
 code that the corner's own search finds, driven by a full-scale sine in bin 59 of 128. The
-clock is built so that each hold edge falls where the sine passes about one LSB above one of
-the folder's crossings, rising and near its steepest part, and the hold then lasts 7.5 ns, so
-the held sample's final response is read at its end and settling is timed against it. Each
-output's slope comes from that final response and the held input."""
+clock is built so that the input is held about one LSB above one of the folder's crossings,
+rising and near its steepest part, and the hold then lasts 7.5 ns, so the held sample's final
+response is read at its end and settling is timed against it. Each output's slope comes from
+that final response and the held input.
+
+The track-and-hold samples later than the clock source's hold edge, by its clock generator's
+chain and its switch's turn-off, more so at the slow corners. A short run of the front end
+alone measures that delay at each crossing first, and the hold edges lead by it."""
 
 import sys
 from pathlib import Path
@@ -25,6 +29,10 @@ EDGE = 50e-12
 HOLD = 7.5e-9
 FINAL_BEFORE_END = 0.1e-9
 OFFSET_LSB = 1.0
+# the held input must stay in the fold's linear range, where each output's slope is taken
+GUARD_LSB = 4.0
+# no turn-off of the sampling switch comes near this; a larger delay is a hold that failed
+LONGEST_APERTURE = 0.5e-9
 STROBE_AFTER = 2.5e-9
 # largest time step; the exit from the settling band is interpolated between steps
 STEP = 100e-12
@@ -32,9 +40,9 @@ OUTPUTS = ["own4", "own3", "own2", "own1", "prev1", "prev2", "prev3"]
 PROBES = [f"i(vsense_{output}{side})" for output in OUTPUTS for side in "pn"]
 
 
-def hold_edges(start=SETTLE):
+def hold_edges(start=SETTLE, leads=None):
     """Times at which the sine passes OFFSET_LSB above each crossing, rising, each at least
-    CYCLES_BEFORE clock cycles after the previous hold has ended."""
+    CYCLES_BEFORE clock cycles after the previous hold has ended, less each crossing's lead."""
     omega = 2 * np.pi * FREQUENCY
     edges, earliest = [], start + 2 * HALF * CYCLES_BEFORE
     for crossing in CROSSINGS:
@@ -43,7 +51,7 @@ def hold_edges(start=SETTLE):
         edge = (angle + 2 * np.pi * turns) / omega
         edges.append(float(edge))
         earliest = edge + HOLD + 2 * HALF * CYCLES_BEFORE
-    return edges
+    return [edge - lead for edge, lead in zip(edges, leads or [0.0] * len(edges))]
 
 
 def clock_source(edges):
@@ -75,18 +83,32 @@ def settle_time(time, current, final, tolerance, start, stop):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
+def held_response(columns, edge, crossing):
+    """The held input in LSB, read just before the hold ends, and each output's current with
+    its final value and its slope about the crossing."""
+    time = columns["time"]
+    final_at = edge + HOLD - FINAL_BEFORE_END
+    held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
+    if abs(held - crossing - OFFSET_LSB) > GUARD_LSB:
+        raise measure.RecordError(f"the held input lies at {held:.2f} LSB, far from crossing {crossing}")
+    outputs = {}
+    for output in OUTPUTS:
+        difference = columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
+        final = float(np.interp(final_at, time, difference))
+        slope = final / (held - crossing)
+        if abs(slope) < 1e-9:
+            raise measure.RecordError(f"{output} does not move with the input")
+        outputs[output] = difference, final, slope
+    return held, outputs
+
+
 def apparent_crossings(columns, edges):
     """Where each output would put its crossing if read at the strobe, in LSB of the input,
     for each hold edge: the held input less the output at the strobe over its own slope."""
     time, found = columns["time"], {}
     for crossing, edge in zip(CROSSINGS, edges):
-        final_at = edge + HOLD - FINAL_BEFORE_END
-        held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
-        for output in OUTPUTS:
-            difference = columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
-            slope = float(np.interp(final_at, time, difference)) / (held - crossing)
-            if abs(slope) < 1e-9:
-                raise measure.RecordError(f"{output} does not move with the input")
+        held, outputs = held_response(columns, edge, crossing)
+        for output, (difference, _, slope) in outputs.items():
             at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
             found[(crossing, output)] = held - at_strobe / slope
     return found
@@ -99,12 +121,14 @@ def crossing_shift(extracted, schematic):
     return max(abs(extracted[key] - schematic[key]) for key in extracted)
 
 
-def deck(corner, code, edges, netlist=None, record="settle.txt"):
+def deck(corner, code, edges, netlist=None, record="settle.txt", sections=("front", "folder")):
     trims = [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
+    probes = PROBES if "folder" in sections else []
+    title = "folder settling" if "folder" in sections else "track-and-hold aperture"
     return "\n".join([
-        f"folder settling at crossings {', '.join(str(c) for c in CROSSINGS)}, bin 59 sine, trim code {code}",
+        f"{title} at crossings {', '.join(str(c) for c in CROSSINGS)}, bin 59 sine, trim code {code}",
         corner.includes(netlist),
-        f".include {CIRCUIT}",
+        *[f".lib {CIRCUIT} {section}" for section in sections],
         "* the supply rises over 100 ns and the bias starts by itself, as in the converter",
         "vdd vdd 0 pwl(0 0 100n {vdd})",
         clock_source(edges),
@@ -112,33 +136,57 @@ def deck(corner, code, edges, netlist=None, record="settle.txt"):
         f"vinn inn_source 0 sin(0.8 {-AMPLITUDE / 2} {FREQUENCY:.6e})",
         *trims,
         ".control",
-        f"save v(ready) v(hp) v(hn) {' '.join(PROBES)}",
+        f"save v(ready) v(hp) v(hn) {' '.join(probes)}",
         f"tran {STEP:.0e} {edges[-1] + HOLD:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {record} v(ready) v(hp) v(hn) {' '.join(PROBES)}",
+        f"wrdata {record} v(ready) v(hp) v(hn) {' '.join(probes)}",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def check_ready(columns, edge, vdd):
+    if columns["v(ready)"][columns["time"] >= edge - 2e-9].min() < vdd / 2:
+        raise measure.RecordError("the bias is not ready during the hold, so the folder is not biased")
+
+
+def aperture_delays(columns, edges, vdd):
+    """Time from each hold edge of the clock source to the instant at which the ideal sine had
+    the value that is held just before the hold ends."""
+    omega = 2 * np.pi * FREQUENCY
+    delays = []
+    for edge in edges:
+        check_ready(columns, edge, vdd)
+        final_at = edge + HOLD - FINAL_BEFORE_END
+        held = float(np.interp(final_at, columns["time"], columns["v(hp)"] - columns["v(hn)"]))
+        if abs(held) >= AMPLITUDE:
+            raise measure.RecordError(f"the held input of {held:.3f} V lies beyond the sine")
+        angle = np.arcsin(held / AMPLITUDE)
+        turns = np.round((omega * edge - angle) / (2 * np.pi))
+        delay = float((angle + 2 * np.pi * turns) / omega - edge)
+        if abs(delay) > LONGEST_APERTURE:
+            raise measure.RecordError(f"the input held after the edge at {edge * 1e9:.3f} ns is the sine's "
+                                      f"{delay * 1e12:.0f} ps away, so it was not held there")
+        delays.append(delay)
+    return delays
+
+
+def measured_aperture(path, edges, vdd):
+    columns = measure.read_wrdata(path, ["time", "v(ready)", "v(hp)", "v(hn)"])
+    if columns["time"][-1] < edges[-1] + HOLD - FINAL_BEFORE_END:
+        raise measure.RecordError(f"{path}: ends before the last hold")
+    return aperture_delays(columns, edges, vdd)
 
 
 def settle(columns, edge, crossing, vdd):
     """Worst settling time over the folder's outputs after one hold edge, and each output's
     residual at the strobe in LSB, against the final response to the held input."""
     time = columns["time"]
-    if columns["v(ready)"][time >= edge - 2e-9].min() < vdd / 2:
-        raise measure.RecordError("the bias is not ready during the hold, so the folder is not biased")
-    final_at = edge + HOLD - FINAL_BEFORE_END
-    held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
-    if abs(held - crossing - OFFSET_LSB) > 4:
-        raise measure.RecordError(f"the held input lies at {held:.2f} LSB, far from crossing {crossing}")
+    check_ready(columns, edge, vdd)
+    _, outputs = held_response(columns, edge, crossing)
     worst, residuals = 0.0, {}
-    for output in OUTPUTS:
-        difference = columns[f"i(vsense_{output}p)"] - columns[f"i(vsense_{output}n)"]
-        final = float(np.interp(final_at, time, difference))
-        slope = final / (held - crossing)
-        if abs(slope) < 1e-9:
-            raise measure.RecordError(f"{output} does not move with the input")
+    for output, (difference, final, slope) in outputs.items():
         worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope), edge, edge + STROBE_AFTER))
         at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
         residuals[output] = (at_strobe - final) / slope
@@ -151,7 +199,14 @@ def main():
         corner = spice.Corner()
         code = calibration.searched_code(corner)
         figures["trim_code"] = code
-        edges = hold_edges()
+
+        nominal = hold_edges()
+        spice.run(corner, "aperture", deck(corner, code, nominal, record="aperture.txt", sections=("front",)))
+        leads = measured_aperture(corner.directory / "aperture.txt", nominal, corner.vdd)
+        for crossing, lead in zip(CROSSINGS, leads):
+            figures[f"aperture_n{crossing}_ps"] = lead * 1e12
+        edges = hold_edges(leads=leads)
+
         spice.run(corner, "settle", deck(corner, code, edges))
         columns = measure.read_wrdata(corner.directory / "settle.txt", ["time", "v(ready)", "v(hp)", "v(hn)"] + PROBES)
         worst = 0.0
@@ -160,6 +215,7 @@ def main():
             worst = max(worst, settle_s)
             figures[f"settle_n{crossing}_ns"] = settle_s * 1e9
             figures[f"own4_at_strobe_n{crossing}_lsb"] = residuals["own4"]
+            figures[f"held_n{crossing}_lsb"] = held_response(columns, edge, crossing)[0] - crossing
         figures["settle_ns"] = worst * 1e9
 
         spice.run(corner, "settle_schematic", deck(corner, code, edges, corner.with_schematic("folder", ROOT),

@@ -193,6 +193,59 @@ def test_crossing_shift_takes_the_largest_in_either_order():
         folder_settle.crossing_shift({}, {})
 
 
+def held_sine(edges, delays, step=10e-12):
+    """The differential input tracking the ideal sine, held from each edge plus its delay to
+    the end of the hold, with the bias ready."""
+    time = np.arange(380e-9, edges[-1] + folder_settle.HOLD + 1e-9, step)
+    sampled = time.copy()
+    for edge, delay in zip(edges, delays):
+        sampled[(time >= edge + delay) & (time < edge + folder_settle.HOLD)] = edge + delay
+    held = folder_settle.AMPLITUDE * np.sin(2 * np.pi * folder_settle.FREQUENCY * sampled)
+    return {"time": time, "v(ready)": np.full_like(time, 1.2), "v(hp)": 0.8 + held / 2, "v(hn)": 0.8 - held / 2}
+
+
+def write_record(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_aperture_delay_is_recovered_and_led(tmp_path):
+    edges = folder_settle.hold_edges()
+    delays = [0.23e-9, 0.15e-9, -0.03e-9]
+    write_record(tmp_path / "aperture.txt", held_sine(edges, delays))
+    found = folder_settle.measured_aperture(tmp_path / "aperture.txt", edges, 1.2)
+    assert found == pytest.approx(delays, abs=0.1e-12)
+
+    # led by the measured delays, the holds catch the sine one LSB above each crossing
+    led = folder_settle.hold_edges(leads=found)
+    columns = held_sine(led, delays)
+    for crossing, edge in zip(folder_settle.CROSSINGS, led):
+        final_at = edge + folder_settle.HOLD - folder_settle.FINAL_BEFORE_END
+        held = np.interp(final_at, columns["time"], columns["v(hp)"] - columns["v(hn)"]) / folder_settle.LSB + 32
+        assert held == pytest.approx(crossing + folder_settle.OFFSET_LSB, abs=1e-3)
+
+
+def test_aperture_record_missing_garbled_or_unheld_fails(tmp_path):
+    edges = folder_settle.hold_edges()
+    with pytest.raises(measure.RecordError, match="no such record"):
+        folder_settle.measured_aperture(tmp_path / "aperture.txt", edges, 1.2)
+
+    columns = held_sine(edges, [0.1e-9] * 3)
+    write_record(tmp_path / "aperture.txt", columns)
+    text = (tmp_path / "aperture.txt").read_text().splitlines()
+    (tmp_path / "aperture.txt").write_text("\n".join(text[:-1] + [text[-1][:20]]) + "\n")
+    with pytest.raises(measure.RecordError, match="unparsed line"):
+        folder_settle.measured_aperture(tmp_path / "aperture.txt", edges, 1.2)
+
+    write_record(tmp_path / "aperture.txt", {name: values[:len(values) // 2] for name, values in columns.items()})
+    with pytest.raises(measure.RecordError, match="ends before the last hold"):
+        folder_settle.measured_aperture(tmp_path / "aperture.txt", edges, 1.2)
+
+    write_record(tmp_path / "aperture.txt", held_sine(edges, [2e-9] * 3))
+    with pytest.raises(measure.RecordError, match="not held there"):
+        folder_settle.measured_aperture(tmp_path / "aperture.txt", edges, 1.2)
+
+
 def test_schematic_takes_the_place_of_one_cell(tmp_path, monkeypatch):
     from bilfold import spice
     netlist = tmp_path / "cells.spice"
