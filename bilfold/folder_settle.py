@@ -185,9 +185,12 @@ def settle(columns, edge, crossing, vdd):
     time = columns["time"]
     check_ready(columns, edge, vdd)
     _, outputs = held_response(columns, edge, crossing)
+    # an output still outside the band at the strobe is followed to the end of the hold; cut at
+    # the strobe, it read as settled just before the strobe
+    end = edge + HOLD - FINAL_BEFORE_END
     worst, residuals = 0.0, {}
     for output, (difference, final, slope) in outputs.items():
-        worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope), edge, edge + STROBE_AFTER))
+        worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope), edge, end))
         at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
         residuals[output] = (at_strobe - final) / slope
     return worst, residuals

@@ -182,6 +182,15 @@ def test_apparent_crossings_move_by_the_lag_at_the_strobe():
     assert folder_settle.crossing_shift(lagging, settled) == pytest.approx(0.3, abs=1e-6)
 
 
+def test_settling_past_the_strobe_is_timed_to_its_end():
+    edges = [100e-9, 130e-9, 160e-9]
+    columns = settle_columns(edges, 0.3)
+    for crossing, edge in zip(folder_settle.CROSSINGS, edges):
+        worst, residuals = folder_settle.settle(columns, edge, crossing, 1.2)
+        assert worst == pytest.approx(2.6e-9, abs=25e-12)
+        assert residuals["own4"] == pytest.approx(-0.3, abs=1e-6)
+
+
 def test_crossing_shift_takes_the_largest_in_either_order():
     first = {(16, "own4"): 16.0, (32, "own4"): 32.1}
     second = {(16, "own4"): 16.2, (32, "own4"): 32.0}
