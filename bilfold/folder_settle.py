@@ -2,8 +2,9 @@
 code that the corner's own search finds, driven by a full-scale sine in bin 59 of 128. The
 clock is built so that the input is held about one LSB above one of the folder's crossings,
 rising and near its steepest part, and the hold then lasts 7.5 ns, so the held sample's final
-response is read at its end and settling is timed against it. Each output's slope comes from
-that final response and the held input.
+response is read at its end. Each output's slope comes from that final response and the held
+input, and settling is timed against the response to the input held at each instant, since the
+held input still moves a little through the open switch during a hold this long.
 
 The track-and-hold samples later than the clock source's hold edge, by its clock generator's
 chain and its switch's turn-off, more so at the slow corners. A short run of the front end
@@ -83,12 +84,16 @@ def settle_time(time, current, final, tolerance, start, stop):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
+def held_input(columns):
+    return (columns["v(hp)"] - columns["v(hn)"]) / LSB + 32
+
+
 def held_response(columns, edge, crossing):
     """The held input in LSB, read just before the hold ends, and each output's current with
     its final value and its slope about the crossing."""
     time = columns["time"]
     final_at = edge + HOLD - FINAL_BEFORE_END
-    held = float(np.interp(final_at, time, columns["v(hp)"] - columns["v(hn)"])) / LSB + 32
+    held = float(np.interp(final_at, time, held_input(columns)))
     if abs(held - crossing - OFFSET_LSB) > GUARD_LSB:
         raise measure.RecordError(f"the held input lies at {held:.2f} LSB, far from crossing {crossing}")
     outputs = {}
@@ -107,7 +112,8 @@ def apparent_crossings(columns, edges):
     for each hold edge: the held input less the output at the strobe over its own slope."""
     time, found = columns["time"], {}
     for crossing, edge in zip(CROSSINGS, edges):
-        held, outputs = held_response(columns, edge, crossing)
+        _, outputs = held_response(columns, edge, crossing)
+        held = float(np.interp(edge + STROBE_AFTER, time, held_input(columns)))
         for output, (difference, _, slope) in outputs.items():
             at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
             found[(crossing, output)] = held - at_strobe / slope
@@ -181,17 +187,20 @@ def measured_aperture(path, edges, vdd):
 
 def settle(columns, edge, crossing, vdd):
     """Worst settling time over the folder's outputs after one hold edge, and each output's
-    residual at the strobe in LSB, against the final response to the held input."""
+    residual at the strobe in LSB, against its response to the input held at each instant."""
     time = columns["time"]
     check_ready(columns, edge, vdd)
-    _, outputs = held_response(columns, edge, crossing)
+    held, outputs = held_response(columns, edge, crossing)
+    drift = held_input(columns) - held
+
     # an output still outside the band at the strobe is followed to the end of the hold; cut at
     # the strobe, it read as settled just before the strobe
     end = edge + HOLD - FINAL_BEFORE_END
     worst, residuals = 0.0, {}
     for output, (difference, final, slope) in outputs.items():
-        worst = max(worst, settle_time(time, difference, final, 0.25 * abs(slope), edge, end))
-        at_strobe = float(np.interp(edge + STROBE_AFTER, time, difference))
+        error = difference - slope * drift
+        worst = max(worst, settle_time(time, error, final, 0.25 * abs(slope), edge, end))
+        at_strobe = float(np.interp(edge + STROBE_AFTER, time, error))
         residuals[output] = (at_strobe - final) / slope
     return worst, residuals
 

@@ -191,19 +191,59 @@ Run time of the settling bench.
   within its 30 minutes on a loaded machine. Steps of at most 100 ps, with the exit from the
   settling band interpolated between time points, gave 2.492, 2.406 and 2.332 ns at typical
   for crossings 16, 32 and 48, against 2.487, 2.432 and 2.353 ns with 25 ps steps, and the
-  whole bench (the search, then the extracted and the schematic folder) took 9 minutes. The
+  whole bench (the search, then the extracted and the schematic folder) took 9 minutes; with
+  the aperture run (below) it takes 8.5 to 10 minutes a corner. The
   bench now also runs the folder's schematic in the same deck and prints how far the sampled
   crossings move between the two (0.037 LSB at typical). Its holds start at 400 ns, since
   ready now comes sooner.
 
 Held input at slow_cold.
-  With the extracted folder and the bias's rate detector, the settling bench stops at
-  slow_cold: the held input lands 4.03 LSB past crossing 16, against the bench's guard of
-  4 LSB, which keeps a held value inside the fold's linear range, where the slope of each
-  output can be taken. The held value follows the bin 59 sine (17 LSB/ns there) for about
-  0.2 ns after the hold edge, both at 100 ps and at 25 ps steps. Open: the hold edges are
-  placed from the ideal sine, so at the slow corners they should lead by the track-and-hold's
-  own delay.
+  With the extracted folder and the bias's rate detector, the settling bench stopped at
+  slow_cold: the held input landed 4.03 LSB past its place one LSB above crossing 16, against
+  the bench's guard of 4 LSB, which keeps a held value inside the fold's linear range, where
+  the slope of each output can be taken. The hold edges were placed from the ideal sine, but
+  the clock generator's chain and the switch's turn-off delay the real sampling instant, and
+  the held value follows the bin 59 sine (17 LSB/ns there) until then. The bench now first
+  runs the same clock and sine through the front end alone (ladder, bias, clock generator,
+  track-and-hold and the twenty preamps with their loads, about a minute), takes as each
+  crossing's aperture delay the time from the clock source's hold edge to the instant at which
+  the ideal sine had the value held at the end of the hold, and leads that crossing's hold
+  edge by it. The held inputs then land 0.90 to 1.37 LSB above their crossings.
+
+  ==========  ==========================  ===========================
+  corner      delay at 16, 32, 48 (ps)    held above crossing (LSB)
+  ==========  ==========================  ===========================
+  typ         79, 62, 30                  1.06, 0.99, 0.94
+  slow_hot    185, 164, 47                1.37, 1.04, 1.07
+  slow_cold   238, 208, 161               1.21, 1.11, 1.09
+  fast_cold   9, -6, -26                  1.00, 0.94, 0.90
+  ==========  ==========================  ===========================
+
+  The delay is an equivalent one. It falls with the held level and turns negative at
+  fast_cold near crossing 48, because the held value also moves after the edge by an amount
+  that depends on the level, so each crossing has its own lead. With the edges not led, the
+  front-end run puts the held input 4.03 LSB past its target at slow_cold, as the whole deck
+  did.
+
+Settling past the strobe.
+  The settling bench timed each output's last exit from the quarter-LSB band within a window
+  that ended at the strobe, 2.5 ns after the hold edge, so an output still outside the band
+  at the strobe read as settled at the last time step before it. The 2.45 and 2.50 ns that
+  earlier runs gave at slow_hot and typical were such readings. The window now runs to the
+  end of the hold. The held input itself still moves during the 7.5 ns hold: at slow_hot
+  near crossing 48 it falls from 1.95 LSB above the crossing at 1 ns to 1.27 at 2.5 ns and
+  1.07 at 7.4 ns, against 0.05 and 0.1 LSB of movement at crossings 16 and 32 and the plan's
+  0.1 LSB of droop in 2.5 ns, which the track-and-hold bench meets with held steps (0.06 mV).
+  Its cause is not found; the sine that still moves at the open switch and the charge that the
+  twenty preamps' settling outputs return through their gate-drain capacitance are the
+  suspects. So that this movement is not charged to the folder, each output is now judged
+  against its response to the input held at each instant (its final response plus its slope
+  times the held input's change since). In ``signoff sim signoff/bilfold.toml folder_extracted
+  --corner typ,slow_hot,slow_cold,fast_cold`` on the extracted folder this gives 2.49, 4.27,
+  2.79 and 2.24 ns (schematic 2.38, 4.11, 2.67 and 2.17 ns) and crossing shifts of 0.057,
+  0.249, 0.098 and 0.021 LSB. At slow_hot (trim code 8) every output still lies 0.76 to 0.94
+  LSB from its response at the strobe at crossings 16 and 32 and settles with a time constant
+  near 0.7 ns, on the schematic as on the layout.
 
 Clock phases.
   The clock generator's delays are plain inverter chains, so they scale with the corner: the

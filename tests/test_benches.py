@@ -191,6 +191,44 @@ def test_settling_past_the_strobe_is_timed_to_its_end():
         assert residuals["own4"] == pytest.approx(-0.3, abs=1e-6)
 
 
+def drifting_columns(edges, drift_lsb, follow):
+    """The held input drifts by drift_lsb over each hold after 1 ns; the outputs follow it
+    exactly, or stay at their response to the input held at 1 ns."""
+    columns = settle_columns(edges, 0.0)
+    time = columns["time"]
+    drift = np.zeros_like(time)
+    for edge in edges:
+        inside = (time >= edge + 1e-9) & (time < edge + folder_settle.HOLD)
+        drift[inside] = drift_lsb * (time[inside] - edge - 1e-9) / (folder_settle.HOLD - 1e-9)
+    columns["v(hp)"] = columns["v(hp)"] + drift * folder_settle.LSB / 2
+    columns["v(hn)"] = columns["v(hn)"] - drift * folder_settle.LSB / 2
+    if follow:
+        for output in folder_settle.OUTPUTS:
+            columns[f"i(vsense_{output}p)"] = columns[f"i(vsense_{output}p)"] + 1e-6 * drift
+            columns[f"i(vsense_{output}n)"] = columns[f"i(vsense_{output}n)"] - 1e-6 * drift
+    return columns
+
+
+def test_settling_follows_a_drifting_held_input():
+    edges = [100e-9, 130e-9, 160e-9]
+    following = drifting_columns(edges, -0.9, True)
+    standing = drifting_columns(edges, -0.9, False)
+    for crossing, edge in zip(folder_settle.CROSSINGS, edges):
+        worst, residuals = folder_settle.settle(following, edge, crossing, 1.2)
+        assert worst == pytest.approx(0.0, abs=1e-12)
+        assert residuals["own4"] == pytest.approx(0.0, abs=1e-3)
+        # a standing output is judged against the input held at the end, which it misses by
+        # the drift still to come
+        rate = 0.9 / 6.5e-9
+        to_come = rate * (folder_settle.HOLD - folder_settle.FINAL_BEFORE_END - 1e-9)
+        worst, residuals = folder_settle.settle(standing, edge, crossing, 1.2)
+        assert worst == pytest.approx(1e-9 + (to_come - 0.25) / rate, abs=30e-12)
+        assert residuals["own4"] == pytest.approx(-(to_come - rate * 1.5e-9), abs=0.01)
+    found = folder_settle.apparent_crossings(following, edges)
+    for crossing in folder_settle.CROSSINGS:
+        assert found[(crossing, "own4")] == pytest.approx(crossing, abs=1e-6)
+
+
 def test_crossing_shift_takes_the_largest_in_either_order():
     first = {(16, "own4"): 16.0, (32, "own4"): 32.1}
     second = {(16, "own4"): 16.2, (32, "own4"): 32.0}
