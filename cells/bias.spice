@@ -263,11 +263,11 @@ xhold_inv_n steady hold vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd
 xhold_inv_p steady hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 
 * settling delay
-* the latch flips at 0.85 iref, while the loops and the dac gate lines still move;
-* a sink on vbn_tail discharges the cap, so the delay (55 to 75 ns) stretches while the dac lines are still low
+* the latch flips at 0.85 iref, while the pmos line still moves; the sink copies the comparator diode, which sits
+* at the end of that line and carries no trim, so the delay (about 30 ns at slow_cold) does not stretch at code 0
 xdelay_reset ready_delay senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, recharges while the latch is set
 xdelay_switch ready_delay senseb delay_source vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum
-xdelay_sink delay_source vbn_tail vss vss sg13_lv_nmos w=0.5u l=3.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about 1.3 uA once vbn_tail is up, so the delay waits for the end of the chain
+xdelay_sink delay_source cmp_diode vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a copy of the comparator diode at the end of the pmos line
 xdelay_cap ready_delay vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 xdelay_inv_n settled ready_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xdelay_inv_p settled ready_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter

@@ -1,8 +1,12 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-    parameter int SETTLE_CLOCKS = 5,
-    parameter int DONE_CLOCKS   = 32
+    // clocks each bit waits for the bias before its decision, for bits 4 to 0
+    parameter int SETTLE_4 = 5,
+    parameter int SETTLE_3 = 4,
+    parameter int SETTLE_2 = 4,
+    parameter int SETTLE_1 = 4,
+    parameter int SETTLE_0 = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -11,8 +15,6 @@ module trim_search #(
     output logic [4:0] trim,
     output logic       done
 );
-
-    localparam int STEP = SETTLE_CLOCKS + 1;
 
     // synchronisers
     logic [1:0] reset_sync, ready_sync;
@@ -29,34 +31,49 @@ module trim_search #(
 
     wire start = reset_sync[1] && ready_sync[1];
 
+    // a lower bit moves the bias by a smaller step, so it settles to the same error sooner
+    function automatic logic [2:0] settle_clocks(input logic [2:0] bit_index);
+        case (bit_index)
+            3'd4:    return 3'(SETTLE_4);
+            3'd3:    return 3'(SETTLE_3);
+            3'd2:    return 3'(SETTLE_2);
+            3'd1:    return 3'(SETTLE_1);
+            default: return 3'(SETTLE_0);
+        endcase
+    endfunction
+
     // successive approximation, MSB first
     logic       running;
-    logic [5:0] count;
     logic [2:0] bit_index;
     logic [2:0] phase;
 
-    assign bit_index = 3'(count / STEP);
-    assign phase     = 3'(count % STEP);
-
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running <= 1'b0;
-            count   <= '0;
-            trim    <= '0;
-            done    <= 1'b0;
+            running   <= 1'b0;
+            bit_index <= 3'd4;
+            phase     <= '0;
+            trim      <= '0;
+            done      <= 1'b0;
         end else if (!done) begin
             if (!running) begin
-                running <= start;
-            end else begin
-                count <= count + 6'd1;
-                if (bit_index < 5) begin
-                    if (phase == 0)
-                        trim[4 - bit_index] <= 1'b1;
-                    else if (phase == 3'(SETTLE_CLOCKS) && !above)
-                        trim[4 - bit_index] <= 1'b0;
+                if (start) begin
+                    running <= 1'b1;
+                    trim[4] <= 1'b1;
+                    phase   <= 3'd1;
                 end
-                if (count == 6'(DONE_CLOCKS - 1))
+            end else if (phase == 0) begin
+                trim[bit_index] <= 1'b1;
+                phase <= 3'd1;
+            end else if (phase == settle_clocks(bit_index)) begin
+                if (!above)
+                    trim[bit_index] <= 1'b0;
+                phase <= '0;
+                if (bit_index == 0)
                     done <= 1'b1;
+                else
+                    bit_index <= bit_index - 3'd1;
+            end else begin
+                phase <= phase + 3'd1;
             end
         end
     end
