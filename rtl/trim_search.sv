@@ -4,9 +4,9 @@ module trim_search #(
     // clocks each bit waits for the bias before its decision, for bits 4 to 0
     parameter int SETTLE_4 = 5,
     parameter int SETTLE_3 = 4,
-    parameter int SETTLE_2 = 4,
-    parameter int SETTLE_1 = 4,
-    parameter int SETTLE_0 = 4
+    parameter int SETTLE_2 = 3,
+    parameter int SETTLE_1 = 3,
+    parameter int SETTLE_0 = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
