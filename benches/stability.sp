@@ -42,13 +42,15 @@ igm_gate 0 xdut.gm_gate dc 0 ac 0
 ilink 0 link dc 0 ac 0
 xlink_copy link 0 0 rppd w=2u l=0.5u
 
-* guesses near the running state; without them the operating point falls back to a transient one
-.nodeset v(xdut.sense)=0 v(xdut.senseb)={vdd} v(xdut.vbn_master)=0.3 v(xdut.vbn_cascode)=0.65 v(xdut.top)=1.0 v(xdut.bottom)=0.6
-+ v(xdut.top_gate)={vdd-0.39} v(xdut.vbp_master)={vdd-0.5} v(xdut.ready_compare)={vdd} v(xdut.readyb)=0 v(ready)={vdd}
+* guesses near the running state; without them the operating point falls back to a transient one.
+* The bias guesses are the slow_cold solution: guesses near typical put slow_cold out of reach of
+* gmin and source stepping, while these leave the other corners within it
+.nodeset v(xdut.sense)=0 v(xdut.senseb)={vdd} v(xdut.vbn_master)=0.348 v(xdut.vbn_cascode)=0.754 v(xdut.top)=1.0 v(xdut.bottom)=0.6
++ v(xdut.top_gate)={vdd-0.39} v(xdut.vbp_master)={vdd-0.55} v(xdut.ready_compare)={vdd} v(xdut.readyb)=0 v(ready)={vdd}
 + v(xdut.bottom_plus)={vdd-0.45} v(xdut.bottom_minus)={vdd-0.45} v(xdut.top_plus)={vdd-0.45} v(xdut.top_minus)={vdd-0.45}
-+ v(xdut.bottom_tail)=0.28 v(xdut.top_tail)=0.55 v(xdut.replica)=0.63 v(vbn_pre)=0.4 v(vbn_tail)=0.4
-+ v(vbp_sum)={vdd-0.53} v(vbp_cg)=0.33 v(vbn_cmp)=1.03
-+ v(xdut.gm_gate)={vdd-0.5} v(xdut.gm_out)={vdd-0.5} v(xdut.gm_diode)=0.26 v(xdut.gm_drain)=0.26
++ v(xdut.bottom_tail)=0.28 v(xdut.top_tail)=0.55 v(xdut.replica)=0.63 v(vbn_pre)=0.4 v(vbn_tail)=0.56
++ v(vbp_sum)={vdd-0.561} v(vbp_cg)=0.33 v(vbn_cmp)=1.03
++ v(xdut.gm_gate)={vdd-0.5} v(xdut.gm_out)={vdd-0.5} v(xdut.gm_diode)=0.318 v(xdut.gm_drain)=0.26
 + v(xdut.gm_hold)={vdd} v(xdut.gm_kick)=0 v(xdut.gm_ok)={vdd} v(vbp_pre)={vdd-0.55}
 + v(xdut.ready_delay)=0 v(xdut.settled)={vdd} v(xdut.rate)=0 v(xdut.rate_out)={vdd} v(xdut.hold)=0 v(xdut.steady)={vdd}
 
