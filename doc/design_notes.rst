@@ -128,7 +128,16 @@ Operating point of the stability bench at slow_cold.
   vbn_cascode, vbp_master, vbn_tail, vbp_sum and gm_diode) lie 50 to 160 mV from the
   slow_cold solution, and any one of them alone breaks convergence there. The two slow corners
   share 1.08 V and ngspice takes no temperature in a parameter, so no nodeset written in vdd
-  fits both, and guesses interpolated in vdd made typical need source stepping. Open.
+  fits both, and guesses interpolated in vdd made typical need source stepping. With the six
+  guesses set to the slow_cold solution (vbn_master 0.348 V, vbn_cascode 0.754 V, vbp_master
+  vdd - 0.55 V, vbn_tail 0.56 V, vbp_sum vdd - 0.561 V, gm_diode 0.318 V), true gmin stepping
+  reaches the slow_cold operating point and no corner needs the transient fallback: slow_hot
+  converges directly, typical after one source stepping and fast_cold through gmin stepping,
+  although the guesses lie up to 170 mV from their solutions there. The margins are 66.6 to
+  80.8 degrees at the four corners. Guesses midway between the two slow corners still fell
+  back to the transient at slow_cold. Newton still does not converge directly at slow_cold;
+  the latch and delay nodes that have no DC path while the bias is dead (sense, ready_delay,
+  hold_mid) were not tried.
 
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
@@ -593,10 +602,33 @@ Open items of the bias start.
   7.7% high when ready rises. The calibration bench still lands within 1.4% of its target at
   every corner (0.996, 1.012, 0.994, 0.986). A 1 pF capacitor from the supply to top_gate
   cured the slow ramp but delayed ready on a 100 ns ramp by about 80 ns at the slow corners,
-  and pushing a copy of the rate current into top_gate after the flip made both worse. On a
-  100 ns ramp the search ends 484 ns after the ramp starts at slow_cold, because the master
-  starts only near 1.08 V, against the plan's 400 ns. A supply that rises slower than about
-  0.65 V/us is not detected.
+  and pushing a copy of the rate current into top_gate after the flip made both worse. A
+  supply that rises slower than about 0.65 V/us is not detected.
+
+Search time after a fast supply ramp.
+  On a 100 ns supply ramp the search ended 484 ns after the ramp started at slow_cold,
+  against the plan's 400 ns. In the calibration deck with a 100 ns ramp ready rose at 312 ns
+  there, later than on the startup bench. The search starts at code 0, and the ready delay's
+  sink took its gate from vbn_tail, so at code 0 it carried about 1 uA and the delay ran
+  105 ns after the latch flipped at 205 ns. The sink is now a 1u x 2u copy of the comparator
+  diode, which carries iref from the end of the PMOS line and no trim. The delay then runs
+  about 31 ns at slow_cold whatever the code, and the PMOS line is still 7% low when ready
+  rises, about 40 ns before the first decision. The search now waits 5, 4, 3, 3 and 3 clocks
+  for bits 4 to 0, since a lower bit moves the bias by a smaller step, sets bit 4 on the
+  clock that sees the synchronised start, and raises done with the decision on bit 0, 26
+  clocks after ready against 35. Four-clock waits on bits 2 to 0 ended at 389 ns at slow_hot
+  with the same codes, too little margin for a ready that mismatch moves. The search now ends
+  324, 374, 359 and 324 ns after the ramp starts at typical, slow_hot, slow_cold and
+  fast_cold (calibration deck with a 100 ns ramp). The calibration bench (1 us ramp) gives the
+  same codes and ranges as before (19, 7, 21, 24; 0.9996, 0.9982, 1.0004, 0.9959) in 22, 22,
+  22 and 25 clocks, every one of 8 draws at typical lies within 0.948 to 1.013, and the dnl
+  bench at slow_cold finds code 20 and 0.037 LSB.
+
+Supply-rate detector at slow_hot.
+  At slow_hot ready is set by the rate detector, which clears 147 ns after a 100 ns ramp
+  ends, after the latch (202 ns) and the delay (237 ns). Its decay time is n Ut divided by the
+  detected rate, so it can be shortened only by raising the 0.65 V/us threshold, which would
+  lose the 1 us ramp. It was left alone.
 
 Replica comparison without mirrors.
   The first cut compared the replica's pair through PMOS mirrors of 20 and 19 units and NMOS
