@@ -32,14 +32,15 @@ of coarse decisions that are high, the fold is m = t - 1 + ((t + c0) mod 2). The
 ``under`` is set for m = -1 and ``over`` for m = 4.
 
 The bias raises ``ready`` once both of its references hold and the supply has stopped
-rising faster than about 0.65 V/us, which is 90 to 180 ns after the supply reaches 90% of a
+rising faster than about 0.65 V/us, which is 88 to 158 ns after the supply reaches 90% of a
 100 ns ramp and 45 to 80 ns after the end of a 1 us ramp. Until then the comparators' strobe
 is held low, so every latch stays in reset while the bias starts. After reset is released
 and ``ready`` has risen (each through a two-stage synchroniser), the trim search sets trim
-bits 4 to 0 in turn, waits five clocks for the bias and keeps a bit while the replica's
-comparator reports a pair output above 90% of full scale at half the fold spacing. ``done``
-rises 32 clocks after the search starts, and the code is then held. After a 100 ns supply
-ramp the search ends about 480 ns after the ramp starts at the slow corners.
+bits 4 to 0 in turn, waits 5, 4, 3, 3 and 3 clocks for the bias after setting each, and
+keeps a bit while the replica's comparator reports a pair output above 90% of full scale at
+half the fold spacing. ``done`` rises with the decision on bit 0, 23 clocks after the search
+starts, and the code is then held. After a 100 ns supply ramp the search ends 324 to 374 ns
+after the ramp starts.
 
 Ports
 -----

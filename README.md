@@ -172,8 +172,10 @@ two-threshold bridge on the comparator outputs did not remove it, and its cause 
   comparator's common-gate device is 32u x 0.5u with no cascode, and the `vbp_cg` replica
   drops 0.3 V. The design notes give the reasons.
 - The clock generator receives `ready` and holds the comparators' strobe low until it rises.
-- The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so the
-  search ends about 480 ns after a 100 ns supply ramp at the slow corners, not within the
-  plan's 400 ns, and calibration does not start on a supply that is still rising.
+- The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so
+  calibration does not start on a supply that is still rising.
+- The trim search waits 5, 4, 3, 3 and 3 clocks after setting bits 4 to 0, since a lower bit
+  moves the bias by a smaller step, and raises `done` with its last decision, 23 clocks after
+  it starts (the plan: five clocks for every bit, `done` after 32 clocks).
 - The folder's schematic carries no wire loads, since it is simulated from its extracted
   layout; the level above carries 40 fF for each fine signal's run to its comparator.
