@@ -243,9 +243,7 @@ Settling past the strobe.
   near crossing 48 it falls from 1.95 LSB above the crossing at 1 ns to 1.27 at 2.5 ns and
   1.07 at 7.4 ns, against 0.05 and 0.1 LSB of movement at crossings 16 and 32 and the plan's
   0.1 LSB of droop in 2.5 ns, which the track-and-hold bench meets with held steps (0.06 mV).
-  Its cause is not found; the sine that still moves at the open switch and the charge that the
-  twenty preamps' settling outputs return through their gate-drain capacitance are the
-  suspects. So that this movement is not charged to the folder, each output is now judged
+  It comes from preamp input devices in triode (Held input moving after the edge). So that this movement is not charged to the folder, each output is now judged
   against its response to the input held at each instant (its final response plus its slope
   times the held input's change since). In ``signoff sim signoff/bilfold.toml folder_extracted
   --corner typ,slow_hot,slow_cold,fast_cold`` on the extracted folder this gives 2.49, 4.27,
@@ -253,6 +251,42 @@ Settling past the strobe.
   0.249, 0.098 and 0.021 LSB. At slow_hot (trim code 8) every output still lies 0.76 to 0.94
   LSB from its response at the strobe at crossings 16 and 32 and settles with a time constant
   near 0.7 ns, on the schematic as on the layout.
+
+Held input moving after the edge.
+  In the folder settling bench's front-end run at slow_hot (trim code 8, edges not led, held
+  input about 4 LSB above each crossing), the held difference near crossing 48 falls by
+  0.85 LSB from 1 to 7.4 ns after the edge, almost all of it on hp (12.5 mV against 1.9 mV on
+  hn), and by 0.09 and 0.13 LSB near crossings 16 and 32. In a scratch copy with the drains of
+  every preamp pair tied to an ideal vdd - 0.25 V, and the sine still moving at the switch,
+  the held difference moves 0.01 LSB or less at every crossing, at slow_hot and at typical,
+  so feedthrough through the open switch, its gate and bootstrap nodes, the plate switch and
+  leakage at 110 C add up to less than 0.1 mV over 6.4 ns. The movement comes from the
+  preamps. Near crossing 48, hp sits at 0.9 V, and in the preamps at taps -8 to 20 both
+  sub-pairs steer their current into outn, which falls to 0.51 to 0.53 V while the tail stays
+  at 0.48 to 0.49 V. The hp input device then has 30 to 40 mV across it and works in triode,
+  so its whole gate capacitance couples hp to outn and to the tail. While hp rises into the
+  edge these nodes are pulled up with it, and after the edge they relax by 24 to 50 mV over
+  several ns through the load resistance and take hp with them. The same capacitance slows
+  tracking at high levels (130, 151 and 165 ps near crossings 16, 32 and 48 at slow_hot,
+  against 119 to 127 ps with the drains tied). The track-and-hold bench cannot show it, since
+  its load pairs have ideal tails and drains held at vdd - 0.2 V. A larger hold capacitor
+  would cost bandwidth in proportion, and diode clamps of 1u x 1u between the preamp outputs
+  only brought the movement from 0.85 to 0.71 LSB (scratch copy), so neither was taken. Open:
+  the preamp's input devices must stay out of triode over the whole held range at 1.08 V,
+  which needs a smaller load drop at full steer or a limited output swing.
+
+Sampling window at the slow corners.
+  At slow_hot near crossing 48, timed from the clock source's hold edge, the bottom phase
+  falls through vdd/2 at 0.28 ns and the track phase at 0.41 ns. Inside the track-and-hold
+  the plate switches open at 0.40 ns, the switch gates turn off at about 0.54 ns, and the
+  plates are regrounded from 0.58 ns. For about 150 ps the hold capacitors float while the
+  switches still conduct, so hp and hn follow the input and come back when the plates are
+  regrounded, which is the 2 LSB movement between 0.5 and 1 ns. At typical the window runs
+  from 254 to 350 ps and the movement is 0.37 to 0.46 LSB. Most of the window is the clock
+  generator's 130 ps between bottom and track at slow_hot, against the plan's 60 ps (Clock
+  phases). Delaying the plate's opening inside the track-and-hold would shorten it but would
+  reverse the order at fast_cold, where the clock generator leaves 44 ps, so neither block
+  was changed.
 
 Clock phases.
   The clock generator's delays are plain inverter chains, so they scale with the corner: the
