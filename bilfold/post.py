@@ -17,8 +17,8 @@ TAPS = list(range(-8, 73, 4))
 LATENCY_EDGES = 3
 READ_BEFORE_EDGE = 1e-9
 
-# the records start at the 105th falling edge of the bench clock, once calibration is done
-FIRST_EDGE = 527.5e-9
+# the records start at the 90th falling edge of the bench clock, once calibration is done
+FIRST_EDGE = 452.5e-9
 
 # the logic runs in icarus and draws nothing in the simulation, so its budget
 # (0.4 mA at 1.2 V) is added to the simulated power

@@ -36,11 +36,11 @@ rising faster than about 0.65 V/us, which is 88 to 158 ns after the supply reach
 100 ns ramp and 45 to 80 ns after the end of a 1 us ramp. Until then the comparators' strobe
 is held low, so every latch stays in reset while the bias starts. After reset is released
 and ``ready`` has risen (each through a two-stage synchroniser), the trim search sets trim
-bits 4 to 0 in turn, waits 5, 4, 3, 3 and 3 clocks for the bias after setting each, and
-keeps a bit while the replica's comparator reports a pair output above 90% of full scale at
-half the fold spacing. ``done`` rises with the decision on bit 0, 23 clocks after the search
-starts, and the code is then held. After a 100 ns supply ramp the search ends 324 to 374 ns
-after the ramp starts.
+bits 4 to 0 in turn, waits five clocks for the bias after setting each, and keeps a bit
+while the replica's comparator reports a pair output above 90% of full scale at half the
+fold spacing. ``done`` rises with the decision on bit 0, 29 clocks after the search
+starts, and the code is then held. After a 100 ns supply ramp the search ends 414 to 424 ns
+after the ramp starts at the slow corners (whole converter).
 
 Ports
 -----

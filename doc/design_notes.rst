@@ -658,6 +658,17 @@ Search time after a fast supply ramp.
   22 and 25 clocks, every one of 8 draws at typical lies within 0.948 to 1.013, and the dnl
   bench at slow_cold finds code 20 and 0.037 LSB.
 
+  The calibration deck holds only the bias, the replica and its comparator, and in the whole
+  converter, where the bias also drives the four folders, the shorter waits were not enough.
+  The ramp deck cut at 440 ns raised ready at 255.0 ns at slow_hot and 263.6 ns at slow_cold.
+  With waits of 5, 4, 3, 3 and 3 clocks the search rejected code 4 at slow_hot and ended at
+  code 3, and with 5, 4, 4, 4 and 4 clocks it did the same (done at 394 ns); with five clocks
+  for every bit it ended at code 7, as the calibration bench does, with done at 413.9 ns
+  (slow_hot) and 423.9 ns (slow_cold, code 19 with every wait). So every bit waits five clocks
+  again, and the search keeps only the earlier start of bit 4 and done with the last
+  decision, 33 clocks after ready rises at the logic's pin. The whole-converter records start
+  at the 90th falling edge (452.5 ns), 29 ns after the latest done, in place of the 105th.
+
 Supply-rate detector at slow_hot.
   At slow_hot ready is set by the rate detector, which clears 147 ns after a 100 ns ramp
   ends, after the latch (202 ns) and the delay (237 ns). Its decay time is n Ut divided by the

@@ -141,7 +141,7 @@ reading of the plan.
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
      - serious
      - The bias raises ready once the supply stops rising, and the records start at the
-       105th clock edge. Matching draws are short block runs.
+       90th clock edge. Matching draws are short block runs.
      - The README's measured CI time.
    * - 16
      - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).

@@ -1,12 +1,8 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-    // clocks each bit waits for the bias before its decision, for bits 4 to 0
-    parameter int SETTLE_4 = 5,
-    parameter int SETTLE_3 = 4,
-    parameter int SETTLE_2 = 3,
-    parameter int SETTLE_1 = 3,
-    parameter int SETTLE_0 = 3
+    // clocks each bit waits for the bias before its decision
+    parameter int SETTLE_CLOCKS = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,17 +27,6 @@ module trim_search #(
 
     wire start = reset_sync[1] && ready_sync[1];
 
-    // a lower bit moves the bias by a smaller step, so it settles to the same error sooner
-    function automatic logic [2:0] settle_clocks(input logic [2:0] bit_index);
-        case (bit_index)
-            3'd4:    return 3'(SETTLE_4);
-            3'd3:    return 3'(SETTLE_3);
-            3'd2:    return 3'(SETTLE_2);
-            3'd1:    return 3'(SETTLE_1);
-            default: return 3'(SETTLE_0);
-        endcase
-    endfunction
-
     // successive approximation, MSB first
     logic       running;
     logic [2:0] bit_index;
@@ -64,7 +49,7 @@ module trim_search #(
             end else if (phase == 0) begin
                 trim[bit_index] <= 1'b1;
                 phase <= 3'd1;
-            end else if (phase == settle_clocks(bit_index)) begin
+            end else if (phase == 3'(SETTLE_CLOCKS)) begin
                 if (!above)
                     trim[bit_index] <= 1'b0;
                 phase <= '0;

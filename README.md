@@ -137,7 +137,7 @@ time step too small at 341.3 ns, after 9 minutes, and ran through at trtol 3, wh
 extracted and the schematic folder), the dnl bench 5 to 6 and the calibration bench 4, the
 matching draws about a minute each, and the planted fault about 5 minutes.
 
-The records now start at the 105th clock edge, since the search ends about 480 ns after the
+The records now start at the 90th clock edge, since the search ends about 424 ns after the
 supply ramp at the slow corners. The extracted folder made each transient slower than the
 schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp in the run before,
 against 31 minutes for 1038 ns now). A deck with the logic that stops with a time step too
@@ -174,8 +174,7 @@ two-threshold bridge on the comparator outputs did not remove it, and its cause 
 - The clock generator receives `ready` and holds the comparators' strobe low until it rises.
 - The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so
   calibration does not start on a supply that is still rising.
-- The trim search waits 5, 4, 3, 3 and 3 clocks after setting bits 4 to 0, since a lower bit
-  moves the bias by a smaller step, and raises `done` with its last decision, 23 clocks after
-  it starts (the plan: five clocks for every bit, `done` after 32 clocks).
+- The trim search raises `done` with its last decision, 29 clocks after it starts, in place of
+  the plan's 32 clocks.
 - The folder's schematic carries no wire loads, since it is simulated from its extracted
   layout; the level above carries 40 fF for each fine signal's run to its comparator.
