@@ -250,7 +250,10 @@ Settling past the strobe.
   2.79 and 2.24 ns (schematic 2.38, 4.11, 2.67 and 2.17 ns) and crossing shifts of 0.057,
   0.249, 0.098 and 0.021 LSB. At slow_hot (trim code 8) every output still lies 0.76 to 0.94
   LSB from its response at the strobe at crossings 16 and 32 and settles with a time constant
-  near 0.7 ns, on the schematic as on the layout.
+  near 0.7 ns, on the schematic as on the layout. With the search's change (Search time after
+  a fast supply ramp) the bench's own search finds code 7 at slow_hot, and there the folder
+  settles in 4.29 ns (schematic 4.13) and its crossings move by 0.262 LSB against the 0.25 LSB
+  limit; the other corners are unchanged.
 
 Held input moving after the edge.
   In the folder settling bench's front-end run at slow_hot (trim code 8, edges not led, held
