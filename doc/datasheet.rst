@@ -108,7 +108,8 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
 Performance
 -----------
 
-Converter figures, whole converter or fine path on transistors (the final CI run):
+Converter figures, whole converter or fine path on transistors (the final CI run, commit
+00673ca; the folder from its extracted layout):
 
 .. list-table::
    :header-rows: 1
@@ -136,10 +137,10 @@ Converter figures, whole converter or fine path on transistors (the final CI run
      - sine
    * - DNL, codes 1 to 62
      - searched trim
-     - 0.036 LSB
-     - 0.155 LSB
-     - 0.038 LSB
-     - 0.036 LSB
+     - 0.044 LSB
+     - 0.143 LSB
+     - 0.047 LSB
+     - 0.054 LSB
      - dnl
    * - Trim code after the search
      - 1 us supply ramp
@@ -157,42 +158,43 @@ Converter figures, whole converter or fine path on transistors (the final CI run
      - calibration
    * - Calibration time
      - from the later of reset release and ready
-     - 28 clocks
-     - 28 clocks
-     - 28 clocks
-     - 33 clocks
+     - 27 clocks
+     - 27 clocks
+     - 27 clocks
+     - 32 clocks
      - calibration
    * - Smallest fine-signal slope at a crossing
      - searched trim
      - 13.0 uA/LSB
-     - 7.4 uA/LSB
+     - 7.3 uA/LSB
      - 11.8 uA/LSB
      - 17.1 uA/LSB
      - dnl
    * - Folder settling to 1/4 LSB, extracted
      - bin 59 sine held one LSB past a crossing
-     - 2.50 ns
-     - 2.45 ns
-     - not measured
-     - 2.23 ns
+     - 2.49 ns
+     - 4.29 ns
+     - 2.79 ns
+     - 2.24 ns
      - folder_extracted
    * - Folder settling to 1/4 LSB, schematic
      - same run
-     - 2.39 ns
-     - 2.45 ns
-     - not measured
-     - 2.16 ns
+     - 2.38 ns
+     - 4.13 ns
+     - 2.67 ns
+     - 2.17 ns
      - folder_extracted
    * - Crossing shift, extracted against schematic
      - sampled 2.5 ns after the hold edge
-     - 0.056 LSB
-     - 0.334 LSB
-     - not measured
-     - 0.024 LSB
+     - 0.057 LSB
+     - 0.262 LSB
+     - 0.098 LSB
+     - 0.021 LSB
      - folder_extracted
 
 Block figures (the final CI run for the comparator, startup and stability benches; the
-track_hold and bias benches, which no row uses, from a ``signoff sim`` run of the same tree):
+track_hold and bias benches, which no row uses, from a ``signoff sim`` run of the tree before
+the ready delay's sink and the comparator's latch tilt were changed):
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +239,7 @@ track_hold and bias benches, which no row uses, from a ``signoff sim`` run of th
      - 0.997
      - 0.997
      - 0.997
-     - 0.996
+     - 0.997
      - comparator
    * - comparator
      - kickback at the input
@@ -276,9 +278,9 @@ track_hold and bias benches, which no row uses, from a ``signoff sim`` run of th
      - startup
    * - bias
      - ready after the supply reaches 90% of a 100 ns ramp
-     - 119 ns
-     - 180 ns
-     - 176 ns
+     - 110 ns
+     - 158 ns
+     - 151 ns
      - 88 ns
      - startup
    * - bias
@@ -286,7 +288,7 @@ track_hold and bias benches, which no row uses, from a ``signoff sim`` run of th
      - 60 ns
      - 78 ns
      - 63 ns
-     - 46 ns
+     - 47 ns
      - startup
    * - bias
      - supply current
@@ -308,16 +310,19 @@ random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 
 sigma of 0.186 LSB and that of F0 against its preamp 0.226 LSB, against 0.12 and 0.20 LSB in
 the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.244 to 0.338 LSB.
 Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target, and within
-0.930 to 1.032 over 8 draws at slow_cold (``make calibration-draws``, ``doc/calibration_draws.txt``). Eleven draws of
-``make mismatch`` on the tree before the bias's rate detector and the longer degeneration
-gave a transistor-level INL of 0.69 to 1.58 LSB with no missing code (``doc/design_notes.rst``).
+0.930 to 1.032 over 8 draws at slow_cold on the tree before the last bias change (``make
+calibration-draws``, ``doc/calibration_draws.txt``). Twenty draws of ``make mismatch``
+(``doc/mismatch.txt``, on the tree before the ready delay's sink and the latch tilt) gave a
+transistor-level INL of 0.64 to 1.83 LSB and DNL of 0.45 to 1.01 LSB, with two missing codes
+in one draw.
 
-At slow_cold the folder settling bench stops, because the held input lands 4.03 LSB past
-crossing 16 against the bench's guard of 4 LSB (the held value follows the sine for about
-0.2 ns after the hold edge); at slow_hot the folder is still about one LSB from its
-final response at the strobe. ``make replica-sweep`` (``doc/replica_sweep.txt``) puts the
-replica's target at codes 18.97, 7.05, 20.94 and 24.15 at typ, slow_hot, slow_cold and
-fast_cold, inside the plan's 6 to 25.
+The folder settling bench leads each hold edge by the track-and-hold's aperture delay, which
+a run of the front end alone measures first (79, 62 and 30 ps at crossings 16, 32 and 48 at
+typical, up to 238 ps at slow_cold), and judges each output against its response to the input
+held at each instant. At slow_hot, where the search finds trim code 7, the folder settles with
+a time constant near 0.7 ns. ``make replica-sweep`` (``doc/replica_sweep.txt``, on the tree
+before the last bias change) puts the replica's target at codes 18.97, 7.05, 20.94 and 24.15
+at typ, slow_hot, slow_cold and fast_cold, inside the plan's 6 to 25.
 
 Plots
 -----

@@ -140,8 +140,10 @@ reading of the plan.
    * - 15
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
      - serious
-     - The bias raises ready once the supply stops rising, and the records start at the
-       90th clock edge. Matching draws are short block runs.
+     - The bias raises ready once the supply stops rising, the search ends 414 to 424 ns
+       after a 100 ns ramp at the slow corners, and the records start at the 90th clock
+       edge. Matching draws are short block runs. The final CI run took 63.9 minutes, of
+       which a retried ramp at fast_cold (a time step too small) took 57 (open, listed).
      - The README's measured CI time.
    * - 16
      - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).
@@ -152,10 +154,11 @@ reading of the plan.
    * - 17
      - The enlarged mirror misses 2.0 ns at slow_hot with a bin 59 input.
      - serious
-     - The settling bench is driven by a bin 59 sine, judged against the final response to
-       the held input, and runs the extracted folder and its schematic in the same run. Three
-       attempts (more preamp current, larger inputs, short fold pairs) are recorded; the
-       extracted folder still takes 2.2 to 2.5 ns.
+     - The settling bench is driven by a bin 59 sine with its hold edges led by the measured
+       aperture delay, judges each output against its response to the held input, and runs
+       the extracted folder and its schematic in the same run. Three attempts (more preamp
+       current, larger inputs, short fold pairs) are recorded; the extracted folder takes
+       2.24 to 2.79 ns, and 4.29 ns at slow_hot, where the search finds trim code 7.
      - ``folder_extracted`` at every corner, rows ``folder_settle`` and ``folder_crossings``
        (open, listed).
    * - 18
@@ -183,9 +186,10 @@ reading of the plan.
    * - R2
      - The settling bench let the folder settle during track, before its timer started.
      - serious
-     - The bench now holds a full-scale bin 59 sine that passes each crossing at the hold
-       edge and times settling from that edge.
-     - ``folder_extracted`` (open on the schematic, listed).
+     - The bench now holds a full-scale bin 59 sine that passes one LSB above each crossing
+       at the track-and-hold's real sampling instant and times settling from the hold edge
+       to the end of the hold.
+     - ``folder_extracted`` on the extracted folder (open, listed).
    * - R3
      - The replica comparator's random offset used up the 10% calibration window.
      - serious

@@ -25,8 +25,8 @@ Every figure below comes from ngspice 45 on transistors, with the folder simulat
 extracted layout (KLayout drawing, Magic extraction of capacitance through `signoff`) and
 every other block from its schematic with junction areas and estimated wire loads. Unless a
 row names another run, the figures are from the whole `signoff run` of `make check` on a
-clean clone (the final CI run: SIGNOFF PASS for the folder, SIGNOFF OPEN for the converter). The Python model is not built yet, so
-no figure comes from it. The limits are the specification's (`signoff/bilfold.limits.toml`),
+clean clone (the final CI run, on commit 00673ca: SIGNOFF PASS for the folder, SIGNOFF OPEN
+for the converter). The Python model is not built yet, so no figure comes from it. The limits are the specification's (`signoff/bilfold.limits.toml`),
 except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
@@ -35,23 +35,24 @@ except the rows marked as the project's own.
 | Ramp: last code | 63 at least | 63 | 63 | 63 | 63 | `ramp` |
 | Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
 | Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
+| Trim code found in the ramp deck | | 19 | 7 | 19 | 23 | `ramp` |
 | Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.040 | 0.040 | `ramp` |
-| DNL, codes 1 to 62 | 0.7 LSB | 0.036 | 0.155 | 0.038 | 0.036 | `dnl`, fine path at the corner's trim |
+| DNL, codes 1 to 62 | 0.7 LSB | 0.044 | 0.143 | 0.047 | 0.054 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
-| Smallest fine slope at a crossing | | 13.0 | 7.4 | 11.8 | 17.1 uA/LSB | `dnl` |
-| Calibration settling | 40 clocks | 28 | 28 | 28 | 33 | `calibration`, 1 us supply ramp |
+| Smallest fine slope at a crossing | | 13.0 | 7.3 | 11.8 | 17.1 uA/LSB | `dnl` |
+| Calibration settling | 40 clocks | 27 | 27 | 27 | 32 | `calibration`, 1 us supply ramp |
 | Replica linear range / target | 0.9 to 1.1 | 1.000 | 0.998 | 1.000 | 0.996 | `calibration` |
 | Final trim code (project's row) | 2 to 29 | 19 | 7 | 21 | 24 | `calibration` |
-| Replica target code (plan: 6 to 25) | | 18.97 | 7.05 | 20.94 | 24.15 | `make replica-sweep` |
+| Replica target code (plan: 6 to 25) | | 18.97 | 7.05 | 20.94 | 24.15 | `make replica-sweep`, recorded on the tree before the last bias change |
 | Bias start-up, master / constant-gm | 1000 ns | 68 / 70 | 125 / 89 | 121 / 140 | 53 / 86 | `startup` |
-| Ready after the supply at 90%, 100 ns ramp | | 119 | 180 | 176 | 88 ns | `startup` |
-| Ready after the end of a 1 us ramp | | 60 | 78 | 63 | 46 ns | `startup` |
+| Ready after the supply at 90%, 100 ns ramp | | 110 | 158 | 151 | 88 ns | `startup` |
+| Ready after the end of a 1 us ramp | | 60 | 78 | 63 | 47 ns | `startup` |
 | Bias phase margin, worst of three loops | 45 degrees | 66.6 | 78.1 | 72.0 | 62.1 | `stability` |
 | Comparator decision | 0.6 ns (plan) | 0.35 | 0.57 | 0.56 | 0.24 | `comparator` |
-| Comparator held output (project's row) | 0.9 of vdd | 0.997 | 0.997 | 0.997 | 0.996 | `comparator` |
-| Folder settling, extracted, bin 59 | 2.0 ns | 2.50 | 2.45 | not measured | 2.23 | `folder_extracted` (open) |
-| Folder settling, schematic, same run | 1.6 ns (plan) | 2.39 | 2.45 | not measured | 2.16 | `folder_extracted` |
-| Crossing shift, extracted against schematic | 0.25 LSB | 0.056 | 0.334 | not measured | 0.024 | `folder_extracted` (open) |
+| Comparator held output (project's row) | 0.9 of vdd | 0.997 | 0.997 | 0.997 | 0.997 | `comparator` |
+| Folder settling, extracted, bin 59 | 2.0 ns | 2.49 | 4.29 | 2.79 | 2.24 | `folder_extracted` (open) |
+| Folder settling, schematic, same run | 1.6 ns (plan) | 2.38 | 4.13 | 2.67 | 2.17 | `folder_extracted` |
+| Crossing shift, extracted against schematic | 0.25 LSB | 0.057 | 0.262 | 0.098 | 0.021 | `folder_extracted` (open at slow_hot) |
 | SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
 | Power at 200 MS/s | 16 mW at typ | 14.78 | | | | `sine` |
 
@@ -60,19 +61,21 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 
 | Row | Limit | Final CI run | Earlier runs | First cut |
 |---|---|---|---|---|
-| Preamp 32 crossing, input referred | 0.12 LSB | 0.186 (open) | 0.137, 0.188 | 0.197 |
-| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.226 (open) | 0.244, 0.254, 0.338 | 0.643 |
+| Preamp 32 crossing, input referred | 0.12 LSB | 0.186 (open) | 0.186, 0.137, 0.188 | 0.197 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.226 (open) | 0.226, 0.244, 0.254, 0.338 | 0.643 |
 | Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073, 0.076 | 15 of 20 draws unresolved |
 | Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.948 to 1.013 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
-| Calibrated range over 8 draws at slow_cold, `make calibration-draws` | 0.9 to 1.1 | 0.930 to 1.032, every draw ready | 0.917 to 1.026 in 6 draws, 2 never ready | |
+| Calibrated range over 8 draws at slow_cold, `make calibration-draws` | 0.9 to 1.1 | not run on this tree | 0.930 to 1.032, every draw ready; 0.917 to 1.026 in 6 draws, 2 never ready | |
+| Transistor-level INL over 20 draws, `make mismatch` | 1.0 LSB (model row) | | 0.64 to 1.83 LSB, DNL 0.45 to 1.01 LSB, 2 missing codes in 1 draw (`doc/mismatch.txt`, the tree before the last bias and comparator changes) | 2.77 LSB in 1 draw |
 
 The draws of each run are other draws of the same fine path whenever a block that the bench
 holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
-scatter. At slow_cold the folder settling bench stopped, because the held input landed 4.03 LSB past
-crossing 16 against the bench's guard of 4 LSB: the held value follows the sine for about
-0.2 ns after the hold edge there, where the sine moves 17 LSB/ns. At slow_hot the folder is still about one LSB from its
-final response at the strobe, which is also why its sampled crossings move by 0.33 LSB
-between the extracted folder and its schematic.
+scatter. The folder settling bench leads each hold edge by the track-and-hold's aperture
+delay, which it measures first in a run of the front end alone, judges each output against
+its response to the input held at each instant, and times it to the end of the hold; the
+2.45 to 2.50 ns of earlier runs were read at the strobe as a cut-off. At slow_hot the folder
+settles with a time constant near 0.7 ns at trim code 7, on its schematic as on its layout,
+which is also why its sampled crossings move by 0.26 LSB between the two.
 
 The power is the simulated supply and reference power (14.30 mW, of which 0.12 mW from the
 references) plus the plan's 0.48 mW budget for the logic, which runs in Icarus and draws
@@ -125,27 +128,27 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
-The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 61.3
-minutes, against the aim of 60. For its last 20 minutes, while it ran only its last two decks
-and then its planted fault, `make replica-sweep` and `make calibration-draws` ran beside it
-(up to six more processes). In it the whole-converter ramps
-(1038 ns) at typ, slow_cold and fast_cold took 31 to 32 minutes each and the sine (1178 ns)
-38 minutes, all with the other benches sharing the 8 cores, so the aim of 20 minutes for
-each whole-converter transient on one core is not met. The ramp at slow_hot stopped with a
-time step too small at 341.3 ns, after 9 minutes, and ran through at trtol 3, which made it
-50 minutes. The folder settling bench took 6 to 9 minutes a corner (the search, then the
-extracted and the schematic folder), the dnl bench 5 to 6 and the calibration bench 4, the
-matching draws about a minute each, and the planted fault about 5 minutes.
+The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 63.9
+minutes, against the limit of 60. From its 26th to its 46th minute one more ngspice process
+(the cut deck for the stop below) ran beside it, while it had up to eight of its own. Its
+whole-converter ramps (963 ns) at typ, slow_hot and slow_cold took 29.1, 26.7 and 28.4
+minutes and the sine (1103 ns) 34.9 minutes, with the other benches sharing the 8 cores, so
+the aim of 20 minutes for each whole-converter transient on one core is not met. The ramp at
+fast_cold stopped with a time step too small at 770.3 ns, after 20.3 minutes, and ran through
+at trtol 3 in another 37.0 minutes; that retry set the length of the run. The sine started
+17 minutes into the run, after the dnl, calibration and folder settling benches. The folder
+settling bench took about 10 minutes a corner, the dnl bench 5 and the calibration bench 5
+to 6, the matching draws about a minute each, and the planted fault about 6 minutes.
 
-The records now start at the 90th clock edge, since the search ends about 424 ns after the
+The records start at the 90th clock edge, since the search ends 414 to 424 ns after the
 supply ramp at the slow corners. The extracted folder made each transient slower than the
-schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp in the run before,
-against 31 minutes for 1038 ns now). A deck with the logic that stops with a time step too
-small is run again at trtol 3 and then 1, and each stopped log is kept. The stop at slow_hot
-was reproduced alone: it comes 1.2 ns after the first strobe that follows ready, while all
-sixteen fine latches resolve slowly together; holding the strobe until ready and a
-two-threshold bridge on the comparator outputs did not remove it, and its cause is not found
-(see the design notes).
+schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp before the folder
+was drawn). A deck with the logic that stops with a time step too small is run again at
+trtol 3 and then 1, and each stopped log is kept. The stop at slow_hot in the run before,
+where sixteen latches with exactly equal inputs resolved together after ready, is cured by
+a 0.05 fF tilt in each comparator's latch. The stop at fast_cold was reproduced alone by the
+same deck cut at 772 ns; there every latch of the twenty comparators was rising 60 to 70 mV
+above the supply with the strobe's edge, and its cause is not found (see the design notes).
 
 ## Layout of the project
 
