@@ -1,8 +1,9 @@
 """The datasheet's plots, drawn from sign-off run folders.
 
 usage: python3 -m bilfold.plots RUN_ROOT OUTPUT_FOLDER
-RUN_ROOT is the spec folder of a signoff run or sim that holds the sine, dnl and
-replica_sweep benches (for example build/signoff/bilfold/spec)."""
+RUN_ROOT is the spec folder of a signoff run or sim that holds the dnl and replica_sweep
+benches (for example build/signoff/bilfold/spec). A plot whose bench is missing is not drawn,
+and the command then fails."""
 
 import sys
 from pathlib import Path
@@ -46,7 +47,7 @@ def dnl_plot(root, output):
         raise measure.RecordError(f"no dnl run under {root}")
     axes.axhline(0.7, color="grey", linewidth=0.8)
     axes.axhline(-0.7, color="grey", linewidth=0.8)
-    finish(fig, axes, "code", "DNL (LSB)", "DNL from the fine crossings, schematic, calibrated trim", output)
+    finish(fig, axes, "code", "DNL (LSB)", "DNL from the fine crossings, folder extracted, calibrated trim", output)
 
 
 def fold_plot(root, output):
@@ -60,19 +61,23 @@ def fold_plot(root, output):
         axes.plot(x, current * 1e6, linewidth=1, label=f"F{index}")
     axes.set_xlim(-4, 68)
     finish(fig, axes, "input (LSB from code 0)", "I(p) - I(n) (uA)",
-           "fine signals F0 to F3 into the comparators, schematic, typical", output)
+           "fine signals F0 to F3, folder extracted, typical", output)
 
 
 def replica_plot(root, output):
     fig, axes = figure()
+    drawn = 0
     for corner in CORNERS:
         path = Path(root) / "replica_sweep" / corner / "replica_sweep.txt"
         if not path.is_file():
             continue
+        drawn += 1
         columns = measure.read_wrdata(path, ["time", "i(vsink_p)", "i(vsink_n)"])
         difference = np.interp(replica_sweep.sample_times(), columns["time"],
                                columns["i(vsink_p)"] - columns["i(vsink_n)"])
         axes.plot(list(replica_sweep.CODES), difference * 1e6, marker=".", linewidth=0.8, label=corner)
+    if not drawn:
+        raise measure.RecordError(f"no replica_sweep run under {root}")
     axes.axhline(0, color="grey", linewidth=0.8)
     finish(fig, axes, "trim code", "I(outp) - I(outn) (uA)", "replica against the trim code, schematic", output)
 
@@ -83,14 +88,15 @@ def main(argv):
         return 2
     root, folder = Path(argv[1]), Path(argv[2])
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        dnl_plot(root, folder / "dnl.png")
-        fold_plot(root, folder / "fine_signals.png")
-        replica_plot(root, folder / "replica_sweep.png")
-    except measure.RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    status = 0
+    for plot, name in ((dnl_plot, "dnl.png"), (fold_plot, "fine_signals.png"),
+                       (replica_plot, "replica_sweep.png")):
+        try:
+            plot(root, folder / name)
+        except measure.RecordError as error:
+            print(f"error: {name} not drawn: {error}", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

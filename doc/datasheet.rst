@@ -327,10 +327,11 @@ at typ, slow_hot, slow_cold and fast_cold, inside the plan's 6 to 25.
 Plots
 -----
 
-The plots are drawn by ``python3 -m bilfold.plots`` from the ``signoff sim`` runs of the
-bench named in each caption (schematic), and by ``python3 -m bilfold.spectrum`` for the
-spectrum. The spectrum, fine signals, DNL and replica sweep come from the first cut and are
-not redrawn for the second revision yet. The layout is drawn by ``layout/folder.py``.
+The plots are drawn by ``python3 -m bilfold.plots`` and, for the spectrum, by ``python3 -m
+bilfold.spectrum``, from the run of the bench named in each caption. The spectrum, fine
+signals and DNL come from the final CI run (commit 00673ca, the folder from its extracted
+layout), and the replica sweep from ``make replica-sweep`` (schematic, since the replica holds
+no drawn block). The layout is drawn by ``layout/folder.py``.
 
 .. figure:: sine_spectrum.png
 

@@ -113,3 +113,11 @@ def test_average_power():
     assert measure.average_power_mw(time, volts, amps, 6e-9, 10e-9) == pytest.approx(24.0)
     with pytest.raises(measure.RecordError):
         measure.average_power_mw(time, volts, amps, 0, 20e-9)
+
+
+def test_plots_fail_without_their_runs(tmp_path):
+    from bilfold import plots
+    for plot in (plots.dnl_plot, plots.replica_plot):
+        with pytest.raises(measure.RecordError, match="no .* run under"):
+            plot(tmp_path, tmp_path / "out.png")
+    assert plots.main(["plots", str(tmp_path), str(tmp_path / "doc")]) == 1
