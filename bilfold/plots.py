@@ -73,13 +73,12 @@ def replica_plot(root, output):
             continue
         drawn += 1
         columns = measure.read_wrdata(path, ["time", "i(vsink_p)", "i(vsink_n)"])
-        difference = np.interp(replica_sweep.sample_times(), columns["time"],
-                               columns["i(vsink_p)"] - columns["i(vsink_n)"])
-        axes.plot(list(replica_sweep.CODES), difference * 1e6, marker=".", linewidth=0.8, label=corner)
+        axes.plot(list(replica_sweep.CODES), replica_sweep.comparison(columns) * 1e6, marker=".",
+                  linewidth=0.8, label=corner)
     if not drawn:
         raise measure.RecordError(f"no replica_sweep run under {root}")
     axes.axhline(0, color="grey", linewidth=0.8)
-    finish(fig, axes, "trim code", "I(outp) - I(outn) (uA)", "replica against the trim code, schematic", output)
+    finish(fig, axes, "trim code", "0.05 I(a) - 0.95 I(b) (uA)", "replica against the trim code, schematic", output)
 
 
 def main(argv):

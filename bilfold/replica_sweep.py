@@ -50,6 +50,13 @@ def sweep_deck(corner):
     ]) + "\n"
 
 
+def comparison(columns):
+    """0.05 I(a) - 0.95 I(b) at each code: the replica comparator's input, positive while the
+    pair is above 90% of full scale at half the fold spacing."""
+    difference = 0.05 * columns["i(vsink_p)"] - 0.95 * columns["i(vsink_n)"]
+    return np.interp(sample_times(), columns["time"], difference)
+
+
 def flip_code(differences):
     """Code at which 0.05 I(a) - 0.95 I(b) changes sign, interpolated; None when it never does."""
     points, _ = measure.crossings(np.arange(len(differences)), differences)
@@ -98,8 +105,7 @@ def main():
     except measure.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    difference = 0.05 * columns["i(vsink_p)"] - 0.95 * columns["i(vsink_n)"]
-    differences = np.interp(sample_times(), columns["time"], difference)
+    differences = comparison(columns)
     flip = flip_code(differences)
     for code in CODES:
         print(f"difference_ua_code{code} = {differences[code] * 1e6:.4f}")

@@ -350,8 +350,8 @@ no drawn block). The layout is drawn by ``layout/folder.py``.
 
 .. figure:: replica_sweep.png
 
-   The replica's comparison against the trim code at the four corners. The search keeps a bit
-   while the difference is positive (bench ``replica_sweep``).
+   The replica comparator's input, 0.05 I(a) - 0.95 I(b), against the trim code at the four
+   corners. The search keeps a bit while it is positive (bench ``replica_sweep``).
 
 .. figure:: folder_layout.png
 

@@ -117,6 +117,7 @@ Balanced latches after ready at slow_hot.
   summing nodes at slow_hot came up only about 40 ns after ready (0.73 V at 385 ns), so the
   fine path is not yet biased when the bias reports ready there; the trim search reads the
   replica, not the folders, and the records start much later, so no figure depends on it.
+  In the final CI run the ramp at slow_hot ran through without a retry.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at

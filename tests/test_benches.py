@@ -309,3 +309,14 @@ def test_schematic_takes_the_place_of_one_cell(tmp_path, monkeypatch):
     assert "m1 x y 0 0 n" in text and "c2 x 0 2f" not in text and "r1 a b 1" in text
     with pytest.raises(measure.RecordError):
         corner.with_schematic("preamp", tmp_path)
+
+
+def test_replica_comparison_weighs_the_ratio_loads():
+    from bilfold import replica_sweep
+    time = np.linspace(0, replica_sweep.sample_times()[-1] + 1e-9, 5001)
+    a, b = np.full_like(time, 95e-6), np.full_like(time, 5e-6)
+    balanced = replica_sweep.comparison({"time": time, "i(vsink_p)": a, "i(vsink_n)": b})
+    assert np.allclose(balanced, 0.0, atol=1e-12)
+    above = replica_sweep.comparison({"time": time, "i(vsink_p)": a, "i(vsink_n)": 0.5 * b})
+    below = replica_sweep.comparison({"time": time, "i(vsink_p)": 0.5 * b, "i(vsink_n)": a})
+    assert np.allclose(above, 0.95 * 2.5e-6) and np.all(below < -80e-6)
