@@ -119,6 +119,16 @@ Balanced latches after ready at slow_hot.
   replica, not the folders, and the records start much later, so no figure depends on it.
   In the final CI run the ramp at slow_hot ran through without a retry.
 
+Time step too small at fast_cold during the record.
+  In the final CI run (commit 00673ca) the ramp at fast_cold stopped at 770.276 ns (step
+  1.25e-21 s, cause unrecorded) after 20.3 minutes, in the middle of the record, and ran
+  through at trtol 3 in another 37.0 minutes, which made the run 63.9 minutes long. The same
+  deck cut at 772 ns stopped alone at the same instant (20 minutes a run). The stop came
+  about 0.13 ns after the strobe's rising edge, with steps of about 25 ps, while both sides
+  of every latch of the twenty comparators were being lifted together 60 to 70 mV above the
+  supply by the edge. The previous strobe edges, each with the same lift, passed. Open: the
+  cause is not found, and the runner's retry at trtol 3 stays as the reported fallback.
+
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
   slow_cold converges only through ngspice's transient fallback (source stepping reports a
