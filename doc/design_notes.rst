@@ -126,8 +126,9 @@ Time step too small at fast_cold during the record.
   deck cut at 772 ns stopped alone at the same instant (20 minutes a run). The stop came
   about 0.13 ns after the strobe's rising edge, with steps of about 25 ps, while both sides
   of every latch of the twenty comparators were being lifted together 60 to 70 mV above the
-  supply by the edge. The previous strobe edges, each with the same lift, passed. Open: the
-  cause is not found, and the runner's retry at trtol 3 stays as the reported fallback.
+  supply by the edge. Every strobe edge lifts the latch nodes so, by up to 150 mV, through
+  the reset devices' gate-drain capacitance, and the earlier edges passed. Open: the cause is
+  not found, and the runner's retry at trtol 3 stays as the reported fallback.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
