@@ -175,6 +175,8 @@ above the supply with the strobe's edge, and its cause is not found (see the des
   comparator's common-gate device is 32u x 0.5u with no cascode, and the `vbp_cg` replica
   drops 0.3 V. The design notes give the reasons.
 - The clock generator receives `ready` and holds the comparators' strobe low until it rises.
+- Each comparator's latch carries a 0.05 fF load on one side, so that a latch with exactly
+  equal inputs decides within about 0.6 ns (0.1 to 0.2 uA of offset).
 - The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so
   calibration does not start on a supply that is still rising.
 - The trim search raises `done` with its last decision, 29 clocks after it starts, in place of
