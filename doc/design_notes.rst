@@ -127,8 +127,13 @@ Time step too small at fast_cold during the record.
   about 0.13 ns after the strobe's rising edge, with steps of about 25 ps, while both sides
   of every latch of the twenty comparators were being lifted together 60 to 70 mV above the
   supply by the edge. Every strobe edge lifts the latch nodes so, by up to 150 mV, through
-  the reset devices' gate-drain capacitance, and the earlier edges passed. Open: the cause is
-  not found, and the runner's retry at trtol 3 stays as the reported fallback.
+  the reset devices' gate-drain capacitance, and the earlier edges passed. At the stop every
+  input of the logic's bridges stood at a rail: the comparators' held outputs, ready, done and
+  the replica comparator, whose latch resolves fully every cycle from its 14 mV input (rpp
+  1.112 V, rpn 1.126 V). The digital clock dclk rang about its final level in successive
+  steps after its edge (1.363, 1.297, 1.332, 1.314 and 1.323 V), the trapezoidal rule's ringing
+  on a stiff node, which is the next suspect. Open: the cause is not found, and the runner's
+  retry at trtol 3 stays as the reported fallback.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
