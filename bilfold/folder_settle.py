@@ -4,7 +4,8 @@ clock is built so that the input is held about one LSB above one of the folder's
 rising and near its steepest part, and the hold then lasts 7.5 ns, so the held sample's final
 response is read at its end. Each output's slope comes from that final response and the held
 input, and settling is timed against the response to the input held at each instant, since the
-held input still moves a little through the open switch during a hold this long.
+held input still moves during a hold this long (the preamps' input devices return charge to
+the hold capacitors as their nodes relax).
 
 The track-and-hold samples later than the clock source's hold edge, by its clock generator's
 chain and its switch's turn-off, more so at the slow corners. A short run of the front end
@@ -165,7 +166,7 @@ def aperture_delays(columns, edges, vdd):
     for edge in edges:
         check_ready(columns, edge, vdd)
         final_at = edge + HOLD - FINAL_BEFORE_END
-        held = float(np.interp(final_at, columns["time"], columns["v(hp)"] - columns["v(hn)"]))
+        held = (float(np.interp(final_at, columns["time"], held_input(columns))) - 32) * LSB
         if abs(held) >= AMPLITUDE:
             raise measure.RecordError(f"the held input of {held:.3f} V lies beyond the sine")
         angle = np.arcsin(held / AMPLITUDE)
