@@ -2,14 +2,6 @@ full-scale ramp through the whole converter after calibration
 .include cells/bilfold.spice
 .include benches/converter.inc
 
-* XSPICE tests the convergence of a code model's analog inputs (the clock and the comparator
-* outputs) against reltol and abstol, a current tolerance; at an input near 0 V the default of
-* 1 pA asks for 1 pV, below the solver's round-off, so abstol is 0.1 nA, still far below the
-* 20 nA that a comparator decides. With the larger steps, gear integration stopped with a
-* time step too small and no cause while the bias started; trapezoidal integration ran
-* through the two searches where gear had stopped
-.option abstol=1e-10 method=trap
-
 * ramp from -0.41 V to +0.41 V differential over 100 samples from the 90th falling edge
 .param first_edge=452.5n last_edge=947.5n
 vinp inp_source 0 pwl(0 0.595 {first_edge} 0.595 {last_edge} 1.005)

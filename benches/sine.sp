@@ -2,14 +2,6 @@ sine record of the whole converter after calibration, bin 5 of 128 at -0.5 dBFS
 .include cells/bilfold.spice
 .include benches/converter.inc
 
-* XSPICE tests the convergence of a code model's analog inputs (the clock and the comparator
-* outputs) against reltol and abstol, a current tolerance; at an input near 0 V the default of
-* 1 pA asks for 1 pV, below the solver's round-off, so abstol is 0.1 nA, still far below the
-* 20 nA that a comparator decides. With the larger steps, gear integration stopped with a
-* time step too small and no cause while the bias started; trapezoidal integration ran
-* through the two searches where gear had stopped
-.option abstol=1e-10 method=trap
-
 * 5/128 of 200 MHz, 0.3776 V peak differential
 vinp inp_source 0 sin(0.8 0.1888 7.8125meg)
 vinn inn_source 0 sin(0.8 -0.1888 7.8125meg)

@@ -12,12 +12,13 @@ SHARED = "benches/converter.inc"
 
 
 def deck(corner, bench):
-    """The bench's deck with the models and cells of this corner, and the shared part inlined
-    with a link to the compiled logic in place of its path."""
+    """The bench's deck with the models and cells of this corner, the shared part inlined with
+    a link to the compiled logic in place of its path, and the options of decks with logic."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     logic = spice.link_logic(ROOT, corner.directory)
     shared = (ROOT / SHARED).read_text().replace("$ROOT/build/rtl/bilfold_cosim.vvp", logic)
-    body = [shared if line.strip() == f".include {SHARED}" else line for line in lines[1:]]
+    body = [shared + spice.LOGIC_OPTIONS + "\n" if line.strip() == f".include {SHARED}" else line
+            for line in lines[1:]]
     return "\n".join([lines[0], corner.includes()] + body) + "\n"
 
 

@@ -65,40 +65,20 @@ LOGIC_TRTOL = "set xtrtol=7"
 # comparator outputs) against reltol and abstol, a current tolerance; at an input near 0 V the
 # default of 1 pA asks for 1 pV, below the solver's round-off, so abstol is 0.1 nA, still far
 # below the 20 nA that a comparator decides. With the larger steps, gear integration stopped
-# with a time step too small and no cause while the bias started; trapezoidal integration ran
-# through the two searches where gear had stopped
-LOGIC_OPTIONS = ".option abstol=1e-10 method=trap"
+# with a time step too small and no cause while the bias started, so these decks integrate by
+# the trapezoidal rule. Its plain form (xmu 0.5) rings on stiff nodes after a fast edge (the
+# digital clock, the latches lifted above the supply by the strobe) until a step fails to
+# converge; xmu 0.49 damps that ringing.
+LOGIC_OPTIONS = ".option abstol=1e-10 method=trap xmu=0.49"
 
 
 class StoppedEarly(RecordError):
     """ngspice stopped its transient with a time step too small."""
 
 
-# A deck with the logic at xtrtol=7 can stop with a time step too small and no named cause, at
-# an instant that moves with the step sequence (doc/design_notes.rst).
-# Such a deck is run again at the next trtol of this list, down to XSPICE's own 1, and the run
-# fails if that stops too; each stopped log is kept beside the deck.
-TRTOL_STEPS = [7, 3, 1]
-
-
 def run(corner, name, deck):
-    """Writes and runs a deck in the run folder; any ngspice error fails the run."""
-    attempts = [deck]
-    if LOGIC_TRTOL in deck:
-        attempts += [deck.replace(LOGIC_TRTOL, f"set xtrtol={trtol}") for trtol in TRTOL_STEPS[1:]]
-    for number, text in enumerate(attempts):
-        try:
-            return run_once(corner, name, text)
-        except StoppedEarly as stop:
-            if number == len(attempts) - 1:
-                raise
-            kept = corner.directory / f"{name}.stopped{number + 1}.log"
-            (corner.directory / f"{name}.log").replace(kept)
-            print(f"note: {stop}; kept as {kept.name}, run again at trtol {TRTOL_STEPS[number + 1]}",
-                  file=sys.stderr)
-
-
-def run_once(corner, name, deck):
+    """Writes and runs a deck in the run folder; any ngspice error, a stopped transient among
+    them, fails the run."""
     path = corner.directory / f"{name}.sp"
     log = corner.directory / f"{name}.log"
     path.write_text(deck)

@@ -64,32 +64,17 @@ def test_logic_link_is_lower_case_and_needs_the_build(tmp_path):
 STOPPED = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.5e-07: cause unrecorded.'; exit 1"
 
 
-def counting(body_on_first, body_after):
-    """A fake ngspice that behaves one way on its first call and another after."""
-    return (f"n=$(cat calls 2>/dev/null || echo 0); echo $((n + 1)) > calls\n"
-            f"if [ \"$n\" = 0 ]; then {body_on_first}; else {body_after}; fi")
-
-
-def test_a_logic_deck_that_stops_is_run_again_at_a_lower_trtol(fake_ngspice):
-    corner = fake_ngspice(counting(STOPPED, "echo 'No. of Data Rows : 12'"))
-    deck = f"title\n.control\n{spice.LOGIC_TRTOL}\ntran 1n 1u\n.endc\n.end\n"
-    assert "Data Rows" in spice.run(corner, "deck", deck)
-    assert "set xtrtol=3" in (corner.directory / "deck.sp").read_text()
-    assert "Timestep too small" in (corner.directory / "deck.stopped1.log").read_text()
-    assert (corner.directory / "calls").read_text().strip() == "2"
-
-
-def test_a_logic_deck_that_stops_every_time_fails(fake_ngspice):
-    corner = fake_ngspice(STOPPED)
-    deck = f"title\n.control\n{spice.LOGIC_TRTOL}\ntran 1n 1u\n.endc\n.end\n"
-    with pytest.raises(measure.RecordError, match="timestep too small"):
+def test_a_logic_deck_that_stops_fails_at_once(fake_ngspice):
+    corner = fake_ngspice("n=$(cat calls 2>/dev/null || echo 0); echo $((n + 1)) > calls\n" + STOPPED)
+    deck = f"title\n{spice.LOGIC_OPTIONS}\n.control\n{spice.LOGIC_TRTOL}\ntran 1n 1u\n.endc\n.end\n"
+    with pytest.raises(spice.StoppedEarly, match="timestep too small"):
         spice.run(corner, "deck", deck)
-    assert "set xtrtol=1" in (corner.directory / "deck.sp").read_text()
-    assert (corner.directory / "deck.stopped2.log").is_file()
+    assert (corner.directory / "calls").read_text().strip() == "1"
+    assert "set xtrtol=7" in (corner.directory / "deck.sp").read_text()
 
 
-def test_a_deck_without_the_logic_that_stops_fails_at_once(fake_ngspice):
-    corner = fake_ngspice(counting(STOPPED, "echo 'No. of Data Rows : 12'"))
+def test_a_stop_that_exits_cleanly_still_fails(fake_ngspice):
+    corner = fake_ngspice("echo 'doAnalyses: TRAN:  Timestep too small; time = 1.5e-07: cause unrecorded.'")
     with pytest.raises(measure.RecordError, match="timestep too small"):
         spice.run(corner, "deck", "title\n.end\n")
-    assert (corner.directory / "calls").read_text().strip() == "1"
+
