@@ -28,8 +28,8 @@ still open is listed in ``signoff/pending``.
      - Replica target unreachable, so the search stopped at code 0 at every corner.
      - serious
      - The replica now has its own preamp, so the pair reaches 90% at half the fold spacing. The
-       target is crossed inside the trim span at typ, slow_cold and fast_cold. At slow_hot it
-       lies just below code 0 (see the design notes).
+       target lies inside the trim span at every locked corner, at codes 18.97 (typ), 7.05
+       (slow_hot), 20.94 (slow_cold) and 24.15 (fast_cold) in the recorded sweep.
      - ``replica_sweep`` at four corners (``make replica-sweep``, recorded in
        ``doc/replica_sweep.txt``), ``calibration`` with the code row.
    * - 3
@@ -74,7 +74,7 @@ still open is listed in ``signoff/pending``.
      - SNDR and INL budgets left 0.38 LSB rms beyond quantisation, and the first shares gave
        INL near 1 LSB.
      - serious
-     - Budget redone with the preamps (0.2 LSB rms static). Input devices of 8.4 um2.
+     - Budget redone with the preamps (0.2 LSB rms static). Preamp input devices of 16 um2.
      - ``sine`` at typical now. The model's SNDR at every corner and INL over 20 draws are
        still to come.
    * - 9
