@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed layout clean
+.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed layout flow clean
 
 all: rtl cells layout
 
@@ -69,6 +69,11 @@ layout: build/layout/folder.gds
 
 build/layout/folder.gds: layout/folder.py cells/folder.spice
 	$(KLAYOUT_PYTHON) layout/folder.py $@
+
+# the logic through the kit's stock OpenROAD flow at 200 MHz, its route violations and its slack at
+# the slow and fast corners
+flow:
+	$(PYTHON) -m bilfold.flow build/flow
 
 clean:
 	rm -rf build
