@@ -65,10 +65,15 @@ crossed: deps all
 	cat build/crossed/spec/table.md
 
 # one folder with its interpolator mirror, drawn from the kit's PCells (signoff/folder.toml)
-layout: build/layout/folder.gds
+layout: build/layout/folder.gds build/layout/folder_merged.spice
 
 build/layout/folder.gds: layout/folder.py cells/folder.spice
 	$(KLAYOUT_PYTHON) layout/folder.py $@
+
+# magic's extraction with each array's parallel units as one device, which the benches simulate
+build/layout/folder_merged.spice: build/layout/folder.gds bilfold/netlist.py
+	signoff extract signoff/folder.toml folder
+	$(PYTHON) -m bilfold.netlist build/extracted/folder.spice $@
 
 # the logic through the kit's stock OpenROAD flow at 200 MHz, its route violations and its slack at
 # the slow and fast corners
