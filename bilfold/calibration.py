@@ -10,6 +10,7 @@ from bilfold import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP = 1e-6
+SHORT_RAMP = 100e-9
 RESET_RELEASE = 200e-9
 SEARCH = 700e-9
 FOLD_SPACING = 0.2
@@ -136,7 +137,7 @@ def range_ratio(columns):
 
 def searched_code(corner):
     """The code that the trim search finds at this corner after a 100 ns supply ramp."""
-    spice.run(corner, "calibration", calibration_deck(corner, ramp=100e-9))
+    spice.run(corner, "calibration", calibration_deck(corner, ramp=SHORT_RAMP))
     columns = measure.read_wrdata(corner.directory / "calibration.txt",
                                   ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"] + TRIM_BITS)
     return settle(columns, corner.vdd)["final_code"]
@@ -176,7 +177,9 @@ def main(argv):
         return status
     try:
         corner = spice.Corner()
-        spice.run(corner, "calibration", calibration_deck(corner))
+        # a mismatch draw is judged on its range alone, which the short supply ramp serves
+        ramp = RAMP if corner.seed is None else SHORT_RAMP
+        spice.run(corner, "calibration", calibration_deck(corner, ramp=ramp))
         columns = measure.read_wrdata(corner.directory / "calibration.txt",
                                       ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"] + TRIM_BITS)
         figures = settle(columns, corner.vdd)

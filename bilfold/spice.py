@@ -34,6 +34,7 @@ class Corner:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ["SIGNOFF_CORNER"]
+            self.seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
         except (KeyError, ValueError) as error:
             raise RecordError(f"not run by signoff: {error}") from None
         for path in (self.header, self.netlist):

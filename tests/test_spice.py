@@ -78,3 +78,27 @@ def test_a_stop_that_exits_cleanly_still_fails(fake_ngspice):
     with pytest.raises(measure.RecordError, match="timestep too small"):
         spice.run(corner, "deck", "title\n.end\n")
 
+
+
+@pytest.fixture
+def signoff_environment(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    return monkeypatch
+
+
+@pytest.mark.parametrize("seed, expected", [("", None), ("7", 7), ("12", 12)])
+def test_a_mismatch_draw_is_known_by_its_seed(signoff_environment, seed, expected):
+    signoff_environment.setenv("SIGNOFF_SEED", seed)
+    assert spice.Corner().seed == expected
+
+
+def test_a_garbled_seed_fails(signoff_environment):
+    signoff_environment.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(measure.RecordError, match="not run by signoff"):
+        spice.Corner()
