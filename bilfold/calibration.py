@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RAMP = 1e-6
 SHORT_RAMP = 100e-9
 RESET_RELEASE = 200e-9
-SEARCH = 700e-9
+SEARCH = 450e-9
 FOLD_SPACING = 0.2
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5)]
 
