@@ -132,8 +132,18 @@ Time step too small at fast_cold during the record.
   the replica comparator, whose latch resolves fully every cycle from its 14 mV input (rpp
   1.112 V, rpn 1.126 V). The digital clock dclk rang about its final level in successive
   steps after its edge (1.363, 1.297, 1.332, 1.314 and 1.323 V), the trapezoidal rule's ringing
-  on a stiff node, which is the next suspect. Open: the cause is not found, and the runner's
-  retry at trtol 3 stays as the reported fallback.
+  on a stiff node, which was the next suspect. The plain trapezoidal rule (xmu 0.5) has no
+  damping, so a stiff node that a fast edge has kicked rings from step to step, and the
+  latches lifted above the supply at every strobe edge ring with it until a step no longer
+  converges. With xmu 0.49, which damps that ringing and changes nothing else, the same
+  ramp at fast_cold ran through 963 ns with no stop (28.9 minutes beside six other
+  simulations, trim code 23, codes 0 to 63 with no step down and none larger than one code,
+  tap error 0.040 LSB, as in the retried CI run), and the sine at typical ran through with
+  37.21 dB and 14.78 mW (37.1 dB and 14.78 mW in the CI run before). The cut ramp deck at
+  typical took 4728 time points (899 rejected) and 19,825 iterations to 300 ns with xmu 0.49,
+  against 4813 (956) and 20,099 with 0.5, with the same waveforms. Every deck with the logic
+  now integrates with xmu 0.49, and the runner's retry at a lower trtol is gone, so a deck
+  that stops fails its bench.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
@@ -155,6 +165,24 @@ Operating point of the stability bench at slow_cold.
   back to the transient at slow_cold. Newton still does not converge directly at slow_cold;
   the latch and delay nodes that have no DC path while the bias is dead (sense, ready_delay,
   hold_mid) were not tried.
+
+Parallel units of the extracted folder.
+  Magic writes each unit of an array as a transistor of its own, so the extracted folder held
+  248 devices where its schematic has 74 instances (the 35 summing-source units a side, the
+  five tail units of each pair and the mirror units each count), and device evaluation takes
+  most of a transient's time. The benches now simulate the extraction with each group of
+  units whose four nets and sizes agree written as one device with m set to the group's size
+  and the junction areas summed (``bilfold/netlist.py``, built by ``make layout`` and named in
+  the models configuration). That leaves 52 devices and every capacitance of the extraction.
+  The cut ramp deck at typical (300 ns) took the same 4728 time points and 19,807 iterations
+  with it, its saved nodes agree within 0.1 mV, and it ran in 285 s against 458 s. The folder
+  settling bench at typical gives the same figures (2.491 ns, schematic 2.379 ns, shift
+  0.057 LSB). The kit scales an m device's mismatch by 1/sqrt(m w l), so the merged group draws
+  the spread of its units' sum, but with other random numbers: over the 20 fixed-seed draws
+  of the matching bench F0 against its preamp went from 0.226 to 0.190 LSB, and the preamp and
+  comparator rows, whose devices did not change, stayed at 0.186 and 0.073 LSB. The estimate
+  of a sigma from 20 draws scatters by about 16%, so folder_match now meets its 0.20 LSB by a
+  margin smaller than that scatter.
 
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
