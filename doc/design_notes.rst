@@ -175,7 +175,8 @@ Parallel units of the extracted folder.
   and the junction areas summed (``bilfold/netlist.py``, built by ``make layout`` and named in
   the models configuration). That leaves 52 devices and every capacitance of the extraction.
   The cut ramp deck at typical (300 ns) took the same 4728 time points and 19,807 iterations
-  with it, its saved nodes agree within 0.1 mV, and it ran in 285 s against 458 s. The folder
+  with it, its 37 saved nodes agree within 0.4 uV at every point, and it ran in 285 s against
+  458 s (beside other simulations). The folder
   settling bench at typical gives the same figures (2.491 ns, schematic 2.379 ns, shift
   0.057 LSB). The kit scales an m device's mismatch by 1/sqrt(m w l), so the merged group draws
   the spread of its units' sum, but with other random numbers: over the 20 fixed-seed draws
