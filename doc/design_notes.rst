@@ -252,6 +252,18 @@ Run time of the settling bench.
   crossings move between the two (0.037 LSB at typical). Its holds start at 400 ns, since
   ready now comes sooner.
 
+  Of the 5856 time points of the extracted run at typical, 4026 fall in the 400 ns while the
+  bias starts, where the 100 ps step limit alone sets them. Two ways to free those steps
+  were tried on that run's deck (ngspice alone). A 1 ns limit took 2058 points in 55 s
+  against 134 s, but settled in 2.354, 2.306 and 2.268 ns, own4 at the strobe moved from
+  -0.237 to -0.084 LSB, and the sampled crossings by 0.15 LSB. A 1 ns limit with trtol 1 took
+  148 s and still gave 2.399 ns and 0.058 LSB. Breakpoints every 100 ps in the four cycles
+  before each hold and in the hold, with a 1 ns limit elsewhere, gave 2.518, 2.470 and
+  2.453 ns (0.018 LSB from the 100 ps run) but restarted the step at every breakpoint, so
+  the run took 5316 points and 118 s. The 100 ps limit stays. The trim search that comes
+  first now ends 450 ns after the later of the supply ramp and reset release in place of
+  700 ns, so the bench takes about 8 minutes a corner, against the 5 minutes aimed for.
+
 Held input at slow_cold.
   With the extracted folder and the bias's rate detector, the settling bench stopped at
   slow_cold: the held input landed 4.03 LSB past its place one LSB above crossing 16, against
