@@ -61,7 +61,7 @@ calibration-draws: deps all
 # specification's ranges allow (benches/crossed.toml), outside the sign-off
 CROSSED := fast_hot_low,slow_cold_high,typ_passives_high,typ_passives_low
 crossed: deps all
-	-signoff sim benches/crossed.toml comparator track_hold bias startup stability replica folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+	-signoff sim benches/crossed.toml comparator track_hold switch bias startup stability replica folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 	cat build/crossed/spec/table.md
 
 # one folder with its interpolator mirror, drawn from the kit's PCells (signoff/folder.toml)
