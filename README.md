@@ -184,6 +184,20 @@ above the supply with the strobe's edge, and its cause is not found (see the des
 
 ## Where the design leaves the plan
 
+- The specification names a track-and-hold with CMOS switches. The sampling switch is an NMOS
+  (32u x 0.2u) with a bootstrapped gate, as the plan has it, and the bottom plate is
+  grounded through an NMOS. A transmission gate of the same NMOS and a PMOS twice as wide
+  (`switch` bench) has 109, 116 and 68 ohm at 0.6, 0.8 and 1.0 V at typ, 480, 134 and 70 ohm
+  at slow_cold (1.08 V) and 52, 71 and 59 ohm at fast_cold (1.32 V), a spread of 70%, 583%
+  and 37% over the held range. The bootstrapped switch (`track_hold` bench) has 32.8 to
+  36.5 ohm (11%) at typ, 41.7 to 48.6 ohm (17%) at slow_cold and 25.8 to 27.9 ohm (8%) at
+  fast_cold, within the plan's 20%. Both benches were run with `signoff sim` at those three
+  corners on this tree; the sign-off does not run them, since no row reads them.
+- The specification names comparators of a common-gate input followed by a regenerative
+  latch. A resistively loaded differential gain stage of about 3.5 sits between the two,
+  because the first cut's latch after its 5 kohm load could not resolve 15 of 20 draws of the
+  matching bench within its +/-5 uA ramp. With the gain stage the comparator's offset sigma
+  is 0.98 uA, 0.073 LSB through the fine slope (`comparator_match`, 20 draws).
 - The replica's pair drives rppd loads in the ratio 1 to 19 inside its own compare stage
   (`replica_comparator`, biased from `vbn_pre`), so the comparison holds no MOS mirror and
   needs no phase from the logic. The replica's port list has no `vbp_sum`.
