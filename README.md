@@ -195,9 +195,10 @@ above the supply with the strobe's edge, and its cause is not found (see the des
   corners on this tree; the sign-off does not run them, since no row reads them.
 - The specification names comparators of a common-gate input followed by a regenerative
   latch. A resistively loaded differential gain stage of about 3.5 sits between the two,
-  because the first cut's latch after its 5 kohm load could not resolve 15 of 20 draws of the
-  matching bench within its +/-5 uA ramp. With the gain stage the comparator's offset sigma
-  is 0.98 uA, 0.073 LSB through the fine slope (`comparator_match`, 20 draws).
+  because the first cut's latch after its 5 kohm load had an offset sigma of 2.12 uA, about
+  0.4 LSB at its fine slope against the plan's 0.12 LSB (the mismatch bench on the first
+  cut, one draw of sixteen comparators). With the gain stage the sigma is 0.98 uA, 0.073 LSB
+  through the fine slope (`comparator_match`, 20 draws).
 - The replica's pair drives rppd loads in the ratio 1 to 19 inside its own compare stage
   (`replica_comparator`, biased from `vbn_pre`), so the comparison holds no MOS mirror and
   needs no phase from the logic. The replica's port list has no `vbp_sum`.
