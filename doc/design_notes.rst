@@ -478,9 +478,8 @@ Crossed corners
 ``make crossed`` runs each block's shortest bench, the replica, folder settling, dnl and
 calibration benches at ff, 1.08 V, 110 C (fast_hot_low), ss, 1.32 V, 0 C (slow_cold_high) and
 tt with resistors and capacitors at wcs and at bcs (``benches/crossed.toml``), outside the
-sign-off. The comparator and track-and-hold figures below come from its run on the tree
-before the bias's rate detector and the longer degeneration, and all others from its run on
-this revision (schematic, with the folder extracted).
+sign-off. The figures below are from its run on the tree with the damped trapezoidal rule and
+the merged extraction (schematic, with the folder extracted).
 
 .. list-table::
    :header-rows: 1
@@ -491,42 +490,63 @@ this revision (schematic, with the folder extracted).
      - typ_passives_high
      - typ_passives_low
    * - dnl: DNL, trim code, smallest slope
-     - 0.80 LSB, 6, 4.3 uA/LSB
-     - 0.038 LSB, 23, 13.5 uA/LSB
-     - 0.037 LSB, 21, 12.5 uA/LSB
-     - 0.035 LSB, 17, 13.5 uA/LSB
+     - 0.81 LSB, 6, 4.3 uA/LSB
+     - 0.048 LSB, 23, 13.5 uA/LSB
+     - 0.045 LSB, 21, 12.5 uA/LSB
+     - 0.049 LSB, 17, 13.5 uA/LSB
    * - calibration: range, code, clocks
-     - 1.053, 5, 28
-     - 0.989, 23, 28
-     - 1.003, 21, 28
-     - 1.000, 17, 28
+     - 1.053, 5, 27
+     - 0.989, 23, 27
+     - 1.003, 21, 27
+     - 1.000, 17, 27
    * - folder settling, extracted (schematic)
-     - 2.43 (2.45) ns
-     - 2.49 (2.49) ns
-     - 2.50 (2.42) ns
-     - 2.30 (2.18) ns
+     - 2.84 (2.65) ns
+     - 2.80 (2.69) ns
+     - 2.70 (2.59) ns
+     - 2.28 (2.17) ns
    * - crossing shift, extracted against schematic
-     - 0.135 LSB
-     - 0.077 LSB
-     - 0.078 LSB
-     - 0.039 LSB
+     - 0.205 LSB
+     - 0.080 LSB
+     - 0.079 LSB
+     - 0.038 LSB
    * - comparator decision, held output
-     - 0.38 ns, 0.995
+     - 0.38 ns, 0.996
      - 0.34 ns, 0.997
      - 0.35 ns, 0.997
-     - 0.36 ns, 0.996
+     - 0.36 ns, 0.997
+   * - track-and-hold: bandwidth, switch spread, droop in 2.5 ns
+     - 1052 MHz, 11.0%, 0.08 mV
+     - 1199 MHz, 10.3%, 0.07 mV
+     - 1109 MHz, 11.0%, 0.06 mV
+     - 1251 MHz, 11.6%, 0.08 mV
+   * - bias: start-up, worst phase margin
+     - 62 ns, 75.9 degrees
+     - 119 ns, 67.4 degrees
+     - 81 ns, 68.3 degrees
+     - 65 ns, 64.7 degrees
+   * - replica: target code
+     - not measured (3.5 before the offset step)
+     - 23.7
+     - 21.0
+     - 17.1
+
+Every figure holds at the crossed corners as at the locked ones, except the DNL at
+fast_hot_low below, and the folder settling, which misses its 2.0 ns there as at every
+locked corner (listed under the settling row). In the run before (the tree before the latch
+tilt and the supply-rate detector's last change) the same benches gave the same verdicts,
+with the DNL at fast_hot_low at 0.80 LSB.
 
 Fold ends at ff, 1.08 V, 110 C.
-  The dnl bench gave 0.80 LSB at codes 4 and 5 and 0.31 LSB at code 60, against the 0.7 LSB
-  of the locked corners, and the code-63 edge lay 1.17 LSB low, with no missing code. The
-  search ends at code 5 to 6 there, so the tails carry about 0.68 of nominal, and the slope
-  at the end crossings falls to 4.3 uA/LSB against 13 to 14 elsewhere. This is the fold
-  collapse of the first cut in a milder form; it is listed, not mended. In the first
-  revision's run of the same corner the fine sweep stopped with a time step too small at
-  40 ns at node vbn_cmp while the supply rose; with the bias's rate detector it ran through.
-  The replica bench found its target at code 4.5 there (run before the longer degeneration)
-  and could not measure its comparator's offset, because at code 16 its ramp of +/-5 uA does
-  not reach balance.
+  The dnl bench gave 0.81 LSB at code 4 and 0.74 LSB at code 5, against the 0.7 LSB of the
+  locked corners, and the code-63 edge lay 1.13 LSB low, with no missing code. The search ends
+  at code 5 to 6 there, so the tails carry about 0.68 of nominal, and the slope at the end
+  crossings falls to 4.3 uA/LSB against 12.5 to 13.5 elsewhere. This is the fold collapse of
+  the first cut in a milder form; it is listed, not mended. In the first revision's run of the
+  same corner the fine sweep stopped with a time step too small at 40 ns at node vbn_cmp while
+  the supply rose; with the bias's rate detector it ran through. The replica bench found its
+  target at code 3.5 there and could not measure its comparator's offset, because at code 16
+  its ramp of +/-5 uA does not reach balance; the calibration bench's search, which is what
+  the converter uses, ends at code 5 with a range of 1.053.
 
 Layout
 ------
