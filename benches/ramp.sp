@@ -2,8 +2,8 @@ full-scale ramp through the whole converter after calibration
 .include cells/bilfold.spice
 .include benches/converter.inc
 
-* ramp from -0.41 V to +0.41 V differential over 100 samples from the 90th falling edge
-.param first_edge=452.5n last_edge=947.5n
+* ramp from -0.41 V to +0.41 V differential over 100 samples from the 87th falling edge
+.param first_edge=437.5n last_edge=932.5n
 vinp inp_source 0 pwl(0 0.595 {first_edge} 0.595 {last_edge} 1.005)
 vinn inn_source 0 pwl(0 1.005 {first_edge} 1.005 {last_edge} 0.595)
 
@@ -16,7 +16,7 @@ save v(dclk) v(done) v(xadc.strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(trim0)
 * here; the logic only reads levels at clock edges, so the analog default of 7 stands
 set xtrtol=7
 * steps of up to 1 ns between the clock edges, where nothing moves
-tran 100p 963n 0 1n
+tran 100p 948n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(dclk) v(done) v(xadc.strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

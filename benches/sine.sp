@@ -13,7 +13,7 @@ save v(dclk) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(trim0) v(trim1) v(tri
 * here; the logic only reads levels at clock edges, so the analog default of 7 stands
 set xtrtol=7
 * steps of up to 1 ns between the clock edges, where nothing moves
-tran 100p 1103n 0 1n
+tran 100p 1088n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(dclk) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

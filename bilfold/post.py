@@ -17,8 +17,9 @@ TAPS = list(range(-8, 73, 4))
 LATENCY_EDGES = 3
 READ_BEFORE_EDGE = 1e-9
 
-# the records start at the 90th falling edge of the bench clock, once calibration is done
-FIRST_EDGE = 452.5e-9
+# the records start at the 87th falling edge of the bench clock, two clocks after the latest
+# end of calibration (slow_cold)
+FIRST_EDGE = 437.5e-9
 
 # the logic runs in icarus and draws nothing in the simulation, so its budget
 # (0.4 mA at 1.2 V) is added to the simulated power
