@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine replica-sweep mismatch calibration-draws crossed layout clean
+.PHONY: all deps rtl cells test check sine model replica-sweep mismatch calibration-draws crossed layout clean
 
 all: rtl cells layout
 
@@ -37,6 +37,14 @@ check: test
 sine: deps all
 	signoff sim signoff/bilfold.toml sine --corner typ --out $(SINE_RUN)
 	$(PYTHON) -m bilfold.spectrum $(SINE_RUN)/spec/sine/typ $(SINE_RUN)/sine_spectrum.png
+
+# the model at the typical corner: SNDR and SFDR in bin 59 from its block benches, its INL over
+# three fixed-seed draws, and its spectrum in build/model/model_spectrum.png
+MODEL_RUN := build/model
+model: deps all
+	signoff sim signoff/bilfold.toml model --corner typ --out $(MODEL_RUN)
+	signoff sim signoff/bilfold.toml inl --corner typ --samples 3 -j 2 --out build/inl
+	$(PYTHON) -m bilfold.model_bench summary $(MODEL_RUN)/spec/model build/inl/spec/inl $(MODEL_RUN)/model_spectrum.png
 
 # the replica against every trim code at the four corners, recorded in doc/replica_sweep.txt
 replica-sweep: deps all

@@ -33,10 +33,11 @@ def common_currents(vd, sweep, levels_lsb):
     return common
 
 
-def offset_deck(corner, vbn_cmp, common):
+def offset_deck(corner, vbn_cmp, common, ramp_ua=RAMP_UA, ramp=RAMP, step=10e-12):
     """Sixteen comparators fed by ideal current sinks at their own common current, whose
-    difference I(inp) - I(inn) ramps from -RAMP_UA to +RAMP_UA while they are strobed."""
-    low, high = START, START + RAMP
+    difference I(inp) - I(inn) ramps from -ramp_ua to +ramp_ua over ramp seconds while they
+    are strobed."""
+    low, high = START, START + ramp
     lines = [
         "offsets of the sixteen fine comparators",
         corner.includes(),
@@ -46,7 +47,7 @@ def offset_deck(corner, vbn_cmp, common):
         "rstrobe strobe_source strobe 50",
     ]
     for index, current in enumerate(common):
-        down, up = current - RAMP_UA * 0.5e-6, current + RAMP_UA * 0.5e-6
+        down, up = current - ramp_ua * 0.5e-6, current + ramp_ua * 0.5e-6
         lines += [
             f"isinkp{index} inp{index} 0 pwl(0 {down:.6e} {low} {down:.6e} {high} {up:.6e})",
             f"isinkn{index} inn{index} 0 pwl(0 {up:.6e} {low} {up:.6e} {high} {down:.6e})",
@@ -58,7 +59,7 @@ def offset_deck(corner, vbn_cmp, common):
     outputs = " ".join(f"v(out{index})" for index in range(CHANNELS))
     lines += [
         ".control",
-        f"tran 10p {high + 2 * PERIOD}",
+        f"tran {step:.3g} {high + 2 * PERIOD}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata offsets.txt v(strobe) {outputs}",
@@ -68,23 +69,23 @@ def offset_deck(corner, vbn_cmp, common):
     return "\n".join(lines) + "\n"
 
 
-def offsets_ua(columns, vdd, channels=CHANNELS):
+def offsets_ua(columns, vdd, channels=CHANNELS, ramp_ua=RAMP_UA, ramp=RAMP):
     """Offset of each comparator in uA: the ramp's difference at the first strobe from which its
     output stays high, less half a step. A comparator that never flips, or starts high, lies
     outside the ramp and fails the draw."""
     time = columns["time"]
     strobes = measure.edges(time, columns["v(strobe)"], vdd / 2, falling=False)
-    strobes = strobes[(strobes > START) & (strobes < START + RAMP)]
+    strobes = strobes[(strobes > START) & (strobes < START + ramp)]
     if len(strobes) < 3:
         raise measure.RecordError("too few strobe edges on the ramp")
-    difference = -RAMP_UA + 2 * RAMP_UA * (strobes - START) / RAMP
+    difference = -ramp_ua + 2 * ramp_ua * (strobes - START) / ramp
     step = difference[1] - difference[0]
     reads = np.append(strobes[1:], strobes[-1] + PERIOD) - SAMPLE_BEFORE_EDGE
     found = []
     for index in range(channels):
         high = np.interp(reads, time, columns[f"v(out{index})"]) > vdd / 2
         if high[0] or not high[-1]:
-            raise measure.RecordError(f"comparator {index} does not flip within +/-{RAMP_UA} uA")
+            raise measure.RecordError(f"comparator {index} does not flip within +/-{ramp_ua} uA")
         first = int(np.nonzero(~high)[0][-1]) + 1
         found.append(float(difference[first] - step / 2))
     return np.array(found)
@@ -97,16 +98,25 @@ def inl_dnl(levels):
     return measure.inl_endpoint(levels), dnl_values, missing
 
 
-def draw():
-    corner = spice.Corner()
+def fine_path_draw(corner, sweep=dnl.SWEEP, ramp_ua=RAMP_UA, ramp=RAMP, step=10e-12):
+    """The fine path's sweep at CODE and its comparators' offsets in uA, in this run's draw:
+    the input in volts, the sixteen fine signals, the offsets and the bare transition levels.
+    The sweep's duration and the offset ramp's span, length and largest time step may be
+    shortened for a faster draw."""
     (corner.directory / "fine_path.spice").write_text(dnl.top_level().netlist(fine_path=True))
-    spice.run(corner, "sweep", dnl.sweep_deck(corner, CODE, saved=["v(xadc.vbn_cmp)"]))
+    spice.run(corner, "sweep", dnl.sweep_deck(corner, CODE, duration=sweep, saved=["v(xadc.vbn_cmp)"]))
     sweep = measure.read_wrdata(corner.directory / "sweep.txt", ["v(xadc.vbn_cmp)"])
     vd, currents = dnl.fine_currents(sweep)
     bare, _ = dnl.transitions(vd, currents, 0.0)
     vbn_cmp = float(sweep["v(xadc.vbn_cmp)"][-1])
-    spice.run(corner, "offsets", offset_deck(corner, vbn_cmp, common_currents(vd, sweep, bare)))
-    offsets = offsets_ua(measure.read_wrdata(corner.directory / "offsets.txt"), corner.vdd)
+    spice.run(corner, "offsets", offset_deck(corner, vbn_cmp, common_currents(vd, sweep, bare), ramp_ua, ramp, step))
+    offsets = offsets_ua(measure.read_wrdata(corner.directory / "offsets.txt"), corner.vdd, CHANNELS, ramp_ua, ramp)
+    return vd, currents, offsets, bare
+
+
+def draw():
+    corner = spice.Corner()
+    vd, currents, offsets, bare = fine_path_draw(corner)
     levels, slopes = dnl.transitions(vd, currents, offsets * 1e-6)
     inl, dnl_values, missing = inl_dnl(levels)
     bare_inl, bare_dnl, bare_missing = inl_dnl(bare)

@@ -1,7 +1,7 @@
 """The datasheet's plots, drawn from sign-off run folders.
 
 usage: python3 -m bilfold.plots RUN_ROOT OUTPUT_FOLDER
-RUN_ROOT is the spec folder of a signoff run or sim that holds the dnl and replica_sweep
+RUN_ROOT is the spec folder of a signoff run or sim that holds the dnl, replica_sweep and model
 benches (for example build/signoff/bilfold/spec). A plot whose bench is missing is not drawn,
 and the command then fails."""
 
@@ -81,6 +81,30 @@ def replica_plot(root, output):
     finish(fig, axes, "trim code", "0.05 I(a) - 0.95 I(b) (uA)", "replica against the trim code, schematic", output)
 
 
+def model_spectrum_plot(root, output, corner="typ"):
+    """The model's spectrum of its bin 59 record, with noise, from the model bench's run folder
+    (ROOT/model or the model folder itself)."""
+    folder = Path(root) / corner if (Path(root) / corner).is_dir() else Path(root) / "model" / corner
+    path = folder / "model_codes.txt"
+    if not path.is_file():
+        raise measure.RecordError(f"no model run under {root}")
+    try:
+        codes = np.array([int(word) for word in path.read_text().split()])
+    except ValueError:
+        raise measure.RecordError(f"{path}: garbled codes") from None
+    from bilfold import model, model_bench
+    sndr = measure.sndr_db(codes, model_bench.SIGNAL_BIN)
+    sfdr = model.sfdr_db(codes, model_bench.SIGNAL_BIN)
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(spectrum / spectrum[model_bench.SIGNAL_BIN] + 1e-30)
+    fig, axes = figure()
+    axes.plot(np.arange(len(power_db)), power_db, marker=".", linewidth=0.8, label=corner)
+    axes.set_ylim(-90, 5)
+    finish(fig, axes, f"bin of {len(codes)} at 200 MS/s", "dBc",
+           f"model with noise, {corner}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB, bin {model_bench.SIGNAL_BIN}",
+           output)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -89,7 +113,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     status = 0
     for plot, name in ((dnl_plot, "dnl.png"), (fold_plot, "fine_signals.png"),
-                       (replica_plot, "replica_sweep.png")):
+                       (replica_plot, "replica_sweep.png"), (model_spectrum_plot, "model_spectrum.png")):
         try:
             plot(root, folder / name)
         except measure.RecordError as error:

@@ -90,6 +90,12 @@ def ramp(run_dir):
 
 
 def sine(run_dir):
+    figures, codes, _ = sine_record(run_dir)
+    return figures, codes
+
+
+def sine_record(run_dir):
+    """The sine deck's figures, its codes and the clock edges at which they were sampled."""
     names = ["time", "v(dclk)", "v(done)", "i(vdd)", "i(vrt)", "i(vrb)", "v(vrt)", "v(vrb)"]
     names += CODE_BITS + TRIM_BITS
     columns = measure.read_wrdata(Path(run_dir) / "sine.txt", names)
@@ -110,4 +116,4 @@ def sine(run_dir):
         "final_trim": final_trim(columns, vdd),
     }
     figures["power_mw"] = figures["analog_power_mw"] + LOGIC_BUDGET_MW
-    return figures, codes
+    return figures, codes, clock_edges[:count]

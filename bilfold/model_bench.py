@@ -1,0 +1,360 @@
+"""Model and inl benches: block benches at the corner build the model's parameters, then the
+model gives SNDR and SFDR in bin 59 of 128, or the INL of one mismatch draw.
+
+usage: python3 -m bilfold.model_bench model          (a command bench, every corner)
+       python3 -m bilfold.model_bench inl            (a command bench, one draw a run)
+       python3 -m bilfold.model_bench parameters FILE
+       python3 -m bilfold.model_bench summary MODEL_RUNS INL_RUNS PLOT.png"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bilfold import calibration, dnl, measure, mismatch, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNAL_BIN = 59
+COUNT = 128
+DBFS = -0.5
+# the track_hold bench's sine, each side's amplitude in volts
+TRACK_HOLD_AMPLITUDE = 0.2
+# the fine path's sweep, shorter than the dnl bench's: the folders' lag of a few ns moves every
+# crossing alike, which neither the INL nor the model's SNDR sees
+SWEEP = 1e-6
+# the settling deck holds LEAD_SAMPLES and then RECORD_SAMPLES samples of the bin 59 record
+LEAD_SAMPLES = 2
+RECORD_SAMPLES = 12
+HALF_PERIOD = 2.5e-9
+TRACK_POINTS = 10
+TRACK_EDGE = 50e-12
+# the comparators' offsets in a draw: a ramp of +/-6 uA (about 5 sigma) in 0.5 uA steps, with
+# time steps of up to 20 ps, so that a draw takes about two minutes
+OFFSET_RAMP_UA = 6.0
+OFFSET_RAMP = 120e-9
+OFFSET_STEP = 20e-12
+
+
+def printed(log, names):
+    """Figures that a deck printed as `name = number`, each exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise measure.RecordError(f"{name} printed {len(found)} times, expected once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise measure.RecordError(f"{name} = {found[0]} is not a number") from None
+        if not np.isfinite(figures[name]):
+            raise measure.RecordError(f"{name} = {found[0]} is not a number")
+    return figures
+
+
+def block_bench(corner, bench, names):
+    """One of the plain block decks of benches/ run at this corner, and its printed figures."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    log = spice.run(corner, bench, "\n".join([lines[0], corner.includes()] + lines[1:]) + "\n")
+    return printed(log, names)
+
+
+def trims(code):
+    return [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(5)]
+
+
+def record_held(count):
+    """Samples of the model's bin 59 record, its sampling instants in the settling deck, and the
+    ideal held input there: each sample held for half a period, then the sine tracked."""
+    amplitude = model.sine_amplitude(DBFS)
+    frequency = SIGNAL_BIN / COUNT * model.SAMPLE_RATE
+    period = 1 / model.SAMPLE_RATE
+    samples = amplitude * np.sin(2 * np.pi * frequency * period * np.arange(count))
+    instants = spice.SETTLE + period * np.arange(count)
+    points = [(0.0, samples[0])]
+    for index, (instant, sample) in enumerate(zip(instants, samples)):
+        points.append((instant, sample))
+        if index == count - 1:
+            points.append((instant + HALF_PERIOD, sample))
+            break
+        track = TRACK_EDGE + (HALF_PERIOD - TRACK_EDGE) * np.arange(TRACK_POINTS) / TRACK_POINTS
+        points.append((instant + HALF_PERIOD, sample))
+        for delay in track:
+            points.append((instant + HALF_PERIOD + delay,
+                           amplitude * np.sin(2 * np.pi * frequency * (index * period + HALF_PERIOD + delay))))
+    return samples, instants, points
+
+
+def settle_deck(corner, code):
+    """The fine path at a fixed trim code behind an ideal track-and-hold of the bin 59 record,
+    once the bias has settled. The source's corners put time points at the strobes."""
+    _, _, points = record_held(LEAD_SAMPLES + RECORD_SAMPLES)
+    fine_outputs = " ".join(f"c{i}" for i in range(16))
+    probes = " ".join(f"i(v.xadc.vprobe_{side}{i})" for i in range(16) for side in "pn")
+    return "\n".join([
+        f"fine path behind an ideal hold of the bin 59 record at trim code {code}",
+        corner.includes(),
+        ".include fine_path.spice",
+        *spice.RAMPED_SUPPLY,
+        *trims(code),
+        "vstrobe strobe 0 0",
+        "vd vd 0 pwl(" + " ".join(f"{time:.6e} {level:.6f}" for time, level in points) + ")",
+        "ehp hp 0 vol='0.8 + v(vd)/2'",
+        "ehn hn 0 vol='0.8 - v(vd)/2'",
+        f"xadc hp hn strobe vrt vrb trim4 trim3 trim2 trim1 trim0 ready {fine_outputs} vdd 0 bilfold_fine_path",
+        ".control",
+        f"tran 1n {points[-1][0]:.6e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata settle.txt {probes}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settle_residual(columns, parameters, slope):
+    """First-order memory of the fine signals at the strobe, fitted over the record's samples
+    after the lead: I(strobe) - F(x) = residual x (F(previous x) - F(x)), with F the DC sweep's
+    transfer. Also the rms of what that fit leaves, in LSB through the mean slope."""
+    samples, instants, _ = record_held(LEAD_SAMPLES + RECORD_SAMPLES)
+    time = columns["time"]
+    strobes = instants + HALF_PERIOD
+    if time[-1] < strobes[-1]:
+        raise measure.RecordError("the settling record ends before the last strobe")
+    at_strobe = np.stack([np.interp(strobes, time, columns[f"i(v.xadc.vprobe_p{index})"]
+                                    - columns[f"i(v.xadc.vprobe_n{index})"]) for index in range(16)], axis=-1)
+    final = model.fine_signals(parameters, samples)
+    error = (at_strobe - final)[LEAD_SAMPLES:]
+    change = (np.roll(final, 1, axis=0) - final)[LEAD_SAMPLES:]
+    if not np.any(change):
+        raise measure.RecordError("no fine signal moves between the samples")
+    residual = float(np.sum(error * change) / np.sum(change ** 2))
+    left = np.sqrt(np.mean((error - residual * change) ** 2)) / slope
+    return residual, float(left)
+
+
+def hold_noise_deck(corner):
+    """The track-and-hold in track with the switch gates held at the bootstrapped level: a DC
+    operating point cannot hold the floating bootstrap capacitor. The noise across one hold
+    capacitor, the charge that the bottom plate samples, is integrated."""
+    return "\n".join([
+        "noise across the hold capacitor in track",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        "vtrack track 0 {vdd}",
+        "vbottom bottom 0 {vdd}",
+        "vsig_p sig_p 0 dc 0.8 ac 1",
+        "vsig_n sig_n 0 dc 0.8",
+        "rsig_p sig_p inp 50",
+        "rsig_n sig_n inn 50",
+        "* the bootstrap keeps the gates near 0.9 vdd above the input",
+        "vgate_p xth.gate_p 0 {0.8 + 0.9*vdd}",
+        "vgate_n xth.gate_n 0 {0.8 + 0.9*vdd}",
+        "xth inp inn outp outn track bottom vdd 0 track_hold",
+        ".control",
+        "noise v(outp,xth.plate_p) vsig_p dec 20 1e3 1e12",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata hold_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def comparator_noise_deck(corner, vbn_cmp, common):
+    """One comparator with its latch in reset, fed at the fine path's common current, and the
+    noise at its latch inputs referred to a current between its inputs."""
+    return "\n".join([
+        "input-referred noise of the comparator's input stage",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        f"vcmp vbn_cmp 0 {vbn_cmp:.6f}",
+        f"isinkp inp 0 {common:.6e}",
+        f"isinkn inn 0 {common:.6e}",
+        "iin inp inn dc 0 ac 1",
+        "xwirep inp 0 cparasitic c=100f",
+        "xwiren inn 0 cparasitic c=100f",
+        "vstrobe strobe 0 0",
+        "xcmp inp inn strobe vbn_cmp out outb vdd 0 comparator",
+        "cload out 0 10f",
+        "cloadb outb 0 10f",
+        ".control",
+        "noise v(xcmp.gp,xcmp.gn) iin dec 20 1e3 1e11",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata comparator_noise.txt inoise_spectrum",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def noise_spectrum(path, name):
+    columns = measure.read_wrdata(path, ["frequency", name])
+    return columns["frequency"], columns[name]
+
+
+def sweep_parameters(vd, currents):
+    """The sweep's input with any repeated point dropped, and the fine signals at it."""
+    vd, unique = np.unique(np.asarray(vd), return_index=True)
+    return vd, np.array([np.asarray(current)[unique] for current in currents])
+
+
+def block_parameters(corner):
+    """The model's parameters at this corner from its own block benches, and the figures
+    that they came from."""
+    figures = {"trim_code": calibration.searched_code(corner)}
+    code = figures["trim_code"]
+
+    track_hold = block_bench(corner, "track_hold", ["bw_mhz", "droop_mv"])
+    comparator = block_bench(corner, "comparator", ["offset_ua", "decision_ns"])
+
+    (corner.directory / "fine_path.spice").write_text(dnl.top_level().netlist(fine_path=True))
+    spice.run(corner, "sweep", dnl.sweep_deck(corner, code, duration=SWEEP, saved=["v(xadc.vbn_cmp)"]))
+    sweep = measure.read_wrdata(corner.directory / "sweep.txt", ["v(xadc.vbn_cmp)"])
+    vd, currents = dnl.fine_currents(sweep)
+    levels, slopes = dnl.transitions(vd, currents, 0.0)
+    slope = float(np.mean(np.abs(slopes)))
+    common = float(np.mean(mismatch.common_currents(vd, sweep, levels)))
+
+
+    spice.run(corner, "hold_noise", hold_noise_deck(corner))
+    ktc = np.sqrt(2) * model.integrated_rms(*noise_spectrum(corner.directory / "hold_noise.txt", "onoise_spectrum"))
+
+    vbn_cmp = float(sweep["v(xadc.vbn_cmp)"][-1])
+    spice.run(corner, "comparator_noise", comparator_noise_deck(corner, vbn_cmp, common))
+    decision_bandwidth = 1 / (2 * comparator["decision_ns"] * 1e-9)
+    comparator_noise = model.integrated_rms(*noise_spectrum(corner.directory / "comparator_noise.txt",
+                                                            "inoise_spectrum"), stop=decision_bandwidth)
+
+    offset = comparator["offset_ua"] * 1e-6
+    sweep_v, fine = sweep_parameters(vd, currents)
+    spice.run(corner, "settle", settle_deck(corner, code))
+    residual, settle_error = settle_residual(measure.read_wrdata(corner.directory / "settle.txt"),
+                                             model.Parameters(sweep_v, fine, offset), slope)
+    parameters = model.Parameters(
+        sweep_v, fine, offset,
+        bandwidth_hz=track_hold["bw_mhz"] * 1e6,
+        droop=track_hold["droop_mv"] * 1e-3 / TRACK_HOLD_AMPLITUDE,
+        ktc_noise_v=ktc,
+        comparator_noise_a=comparator_noise,
+        settle_residual=residual,
+        # the coarse pairs' outputs match a fine signal's, so the comparator's offset is referred
+        # through the fine slope
+        coarse_offsets_v=offset / slope * model.LSB,
+        trim_code=code,
+    )
+    figures.update({
+        "bandwidth_mhz": track_hold["bw_mhz"],
+        "droop_ppm": parameters.droop * 1e6,
+        "ktc_noise_lsb": ktc / model.LSB,
+        "comparator_offset_ua": comparator["offset_ua"],
+        "comparator_noise_ua": comparator_noise * 1e6,
+        "comparator_noise_lsb": comparator_noise / slope,
+        "decision_ns": comparator["decision_ns"],
+        "common_current_ua": common * 1e6,
+        "mean_slope_ua_per_lsb": slope * 1e6,
+        "settle_residual": residual,
+        "settle_error_lsb": settle_error,
+    })
+    return parameters, figures
+
+
+def model_run():
+    corner = spice.Corner()
+    parameters, figures = block_parameters(corner)
+    model.save(parameters, corner.directory / "model_parameters.npz")
+    codes = model.sine_codes(parameters, SIGNAL_BIN, COUNT, DBFS)
+    (corner.directory / "model_codes.txt").write_text(" ".join(str(code) for code in codes) + "\n")
+    inl, dnl_values, missing = model.inl_dnl(parameters)
+    quiet = model.sine_codes(parameters, SIGNAL_BIN, COUNT, DBFS, noise=False)
+    return {
+        "sndr_db": measure.sndr_db(codes, SIGNAL_BIN),
+        "sfdr_db": model.sfdr_db(codes, SIGNAL_BIN),
+        "noiseless_sndr_db": measure.sndr_db(quiet, SIGNAL_BIN),
+        **figures,
+        "inl_lsb": float(np.abs(inl).max()),
+        "dnl_lsb": float(np.abs(dnl_values).max()),
+        "missing_codes": missing,
+    }
+
+
+def inl_run():
+    corner = spice.Corner()
+    vd, currents, offsets, _ = mismatch.fine_path_draw(corner, SWEEP, OFFSET_RAMP_UA, OFFSET_RAMP, OFFSET_STEP)
+    sweep_v, fine = sweep_parameters(vd, currents)
+    parameters = model.Parameters(sweep_v, fine, offsets * 1e-6, trim_code=mismatch.CODE)
+    inl, dnl_values, missing = model.inl_dnl(parameters)
+    levels, _ = dnl.transitions(vd, currents, offsets * 1e-6)
+    return {
+        "inl_lsb": float(np.abs(inl).max()),
+        "dnl_lsb": float(np.abs(dnl_values).max()),
+        "missing_codes": missing,
+        "transistor_inl_lsb": float(np.abs(measure.inl_endpoint(levels)).max()),
+        "offset_sigma_ua": float(np.std(offsets)),
+        "trim_code": mismatch.CODE,
+    }
+
+
+def figures_of(log):
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def summary(model_runs, inl_runs, plot):
+    """The model's SNDR and SFDR at typical, the INL over the draws of an inl run, each draw's
+    failure with it, and the spectrum plot."""
+    from bilfold import plots
+
+    typical = Path(model_runs) / "typ"
+    values = figures_of(typical / "command.log")
+    if "sndr_db" not in values:
+        raise measure.RecordError(f"{typical}: the model bench printed no sndr_db")
+    print(f"model sndr_db = {float(values['sndr_db']):.2f} (bin {SIGNAL_BIN} of {COUNT}, typ)")
+    print(f"model sfdr_db = {float(values['sfdr_db']):.2f}")
+    worst, failed = [], 0
+    for folder in measure.sample_folders(inl_runs):
+        draw = figures_of(folder / "command.log")
+        if "inl_lsb" in draw:
+            worst.append(float(draw["inl_lsb"]))
+            print(f"inl draw {folder.name.rsplit('_', 1)[1]}: inl_lsb = {float(draw['inl_lsb']):.3f}")
+        else:
+            failed += 1
+            print(f"inl draw {folder.name.rsplit('_', 1)[1]}: failed")
+    if worst:
+        print(f"model inl_lsb = {max(worst):.3f}, worst of {len(worst)} draws")
+    plots.model_spectrum_plot(Path(model_runs), plot)
+    print(f"spectrum: {plot}")
+    if failed or not worst:
+        raise measure.RecordError(f"{failed} inl draws failed")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv):
+    try:
+        if argv[1:] == ["model"]:
+            print_figures(model_run())
+        elif argv[1:] == ["inl"]:
+            print_figures(inl_run())
+        elif len(argv) == 3 and argv[1] == "parameters":
+            parameters, figures = block_parameters(spice.Corner())
+            model.save(parameters, argv[2])
+            print_figures(figures)
+        elif len(argv) == 5 and argv[1] == "summary":
+            summary(argv[2], argv[3], argv[4])
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except measure.RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
