@@ -18,8 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SIGNAL_BIN = 59
 COUNT = 128
 DBFS = -0.5
-# the track_hold bench's sine, each side's amplitude in volts
-TRACK_HOLD_AMPLITUDE = 0.2
 # the fine path's sweep, shorter than the dnl bench's: the folders' lag of a few ns moves every
 # crossing alike, which neither the INL nor the model's SNDR sees
 SWEEP = 1e-6
@@ -29,6 +27,14 @@ RECORD_SAMPLES = 12
 HALF_PERIOD = 2.5e-9
 TRACK_POINTS = 10
 TRACK_EDGE = 50e-12
+# the track_hold bench's sampling edge at 13 ns and a step of 0.2 V differential about 0.4 ns after its
+# track phase starts
+HOLD_EDGE = 12.975e-9
+TRACK_STEP = 0.2
+TRACK_STEP_AT = 11.0e-9
+TRACK_STEP_EDGE = 20e-12
+TRACK_FIT_DELAY = 50e-12
+TAU_RANGE = (5e-12, 50e-9)
 # the comparators' offsets in a draw: a ramp of +/-6 uA (about 5 sigma) in 0.5 uA steps, with
 # time steps of up to 20 ps, so that a draw takes about two minutes
 OFFSET_RAMP_UA = 6.0
@@ -57,6 +63,59 @@ def block_bench(corner, bench, names):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     log = spice.run(corner, bench, "\n".join([lines[0], corner.includes()] + lines[1:]) + "\n")
     return printed(log, names)
+
+
+def track_deck(corner):
+    """The track_hold bench's circuit, with its preamp loads and sampling phases, driven by a
+    differential step early in the track phase that ends at the 13 ns edge, in place of its sine."""
+    lines = (ROOT / "benches" / "track_hold.sp").read_text().splitlines()
+    control = lines.index(".control")
+    sources = [index for index, line in enumerate(lines) if re.match(r"vsig_[pn] ", line)]
+    if len(sources) != 2:
+        raise measure.RecordError("the track_hold bench has no single sine source a side")
+    body = [line for index, line in enumerate(lines[1:control], start=1) if index not in sources]
+    low, high = TRACK_STEP_AT, TRACK_STEP_AT + TRACK_STEP_EDGE
+    return "\n".join([
+        "track bandwidth and droop of the track-and-hold from a step",
+        corner.includes(),
+        *body,
+        f"vsig_p sig_p 0 pwl(0 {0.8 - TRACK_STEP / 4:.4g} {low:.4g} {0.8 - TRACK_STEP / 4:.4g} {high:.4g} {0.8 + TRACK_STEP / 4:.4g})",
+        f"vsig_n sig_n 0 pwl(0 {0.8 + TRACK_STEP / 4:.4g} {low:.4g} {0.8 + TRACK_STEP / 4:.4g} {high:.4g} {0.8 - TRACK_STEP / 4:.4g})",
+        ".control",
+        f"tran 2p {HOLD_EDGE + HALF_PERIOD:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata track.txt v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def track_figures(columns):
+    """First-order track bandwidth in hertz, fitted to the held difference between the step and
+    the hold edge as a + b exp(-t / tau), and the droop: the fraction of the held difference
+    lost from 0.4 ns after the hold edge to the end of the hold, scaled to 2.5 ns."""
+    time = columns["time"]
+    difference = columns["v(outp)"] - columns["v(outn)"]
+    if time[-1] < HOLD_EDGE + HALF_PERIOD * 0.99:
+        raise measure.RecordError("the track record ends before the end of the hold")
+    fit = np.linspace(TRACK_STEP_AT + TRACK_STEP_EDGE + TRACK_FIT_DELAY, HOLD_EDGE - TRACK_FIT_DELAY, 200)
+    values = np.interp(fit, time, difference)
+    best = None
+    for tau in np.geomspace(TAU_RANGE[0], TAU_RANGE[1], 2000):
+        basis = np.stack([np.ones_like(fit), np.exp(-(fit - fit[0]) / tau)], axis=1)
+        coefficients, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    _, tau, (final, swing) = best
+    if not TAU_RANGE[0] < tau < TAU_RANGE[1] or swing * TRACK_STEP > 0 or abs(swing) < 0.02 * TRACK_STEP:
+        raise measure.RecordError(f"the held difference does not follow the step (time constant {tau * 1e12:.0f} ps)")
+    start, end = HOLD_EDGE + 0.4e-9, HOLD_EDGE + HALF_PERIOD - 0.1e-9
+    window = (time >= start) & (time <= end)
+    held = np.interp(start, time, difference)
+    droop = np.ptp(difference[window]) / abs(held) * HALF_PERIOD / (end - start)
+    return 1 / (2 * np.pi * tau), float(droop)
 
 
 def trims(code):
@@ -207,7 +266,8 @@ def block_parameters(corner):
     figures = {"trim_code": calibration.searched_code(corner)}
     code = figures["trim_code"]
 
-    track_hold = block_bench(corner, "track_hold", ["bw_mhz", "droop_mv"])
+    spice.run(corner, "track", track_deck(corner))
+    bandwidth, droop = track_figures(measure.read_wrdata(corner.directory / "track.txt", ["v(outp)", "v(outn)"]))
     comparator = block_bench(corner, "comparator", ["offset_ua", "decision_ns"])
 
     (corner.directory / "fine_path.spice").write_text(dnl.top_level().netlist(fine_path=True))
@@ -235,8 +295,8 @@ def block_parameters(corner):
                                              model.Parameters(sweep_v, fine, offset), slope)
     parameters = model.Parameters(
         sweep_v, fine, offset,
-        bandwidth_hz=track_hold["bw_mhz"] * 1e6,
-        droop=track_hold["droop_mv"] * 1e-3 / TRACK_HOLD_AMPLITUDE,
+        bandwidth_hz=bandwidth,
+        droop=droop,
         ktc_noise_v=ktc,
         comparator_noise_a=comparator_noise,
         settle_residual=residual,
@@ -246,7 +306,7 @@ def block_parameters(corner):
         trim_code=code,
     )
     figures.update({
-        "bandwidth_mhz": track_hold["bw_mhz"],
+        "bandwidth_mhz": bandwidth * 1e-6,
         "droop_ppm": parameters.droop * 1e6,
         "ktc_noise_lsb": ktc / model.LSB,
         "comparator_offset_ua": comparator["offset_ua"],

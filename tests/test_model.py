@@ -291,3 +291,42 @@ def test_settle_residual_needs_the_whole_record():
     cut = columns["time"] < columns["time"][-1] - 5e-9
     with pytest.raises(measure.RecordError):
         model_bench.settle_residual({name: values[cut] for name, values in columns.items()}, parameters, SLOPE)
+
+
+def track_columns(tau, droop=0.0, sign=1.0):
+    time = np.arange(0, model_bench.HOLD_EDGE + model_bench.HALF_PERIOD, 2e-12)
+    start = model_bench.TRACK_STEP_AT + model_bench.TRACK_STEP_EDGE
+    step = sign * model_bench.TRACK_STEP
+    difference = np.where(time < start, -step / 2, step / 2 - step * np.exp(-(time - start) / tau))
+    held = np.interp(model_bench.HOLD_EDGE, time, difference)
+    lost = droop * held * (time - model_bench.HOLD_EDGE) / model_bench.HALF_PERIOD
+    difference = np.where(time < model_bench.HOLD_EDGE, difference, held - lost)
+    return {"time": time, "v(outp)": difference / 2, "v(outn)": -difference / 2}
+
+
+@pytest.mark.parametrize("tau", [0.15e-9, 0.3e-9, 1.2e-9])
+def test_track_bandwidth_of_a_known_exponential(tau):
+    bandwidth, droop = model_bench.track_figures(track_columns(tau, 0.002))
+    assert bandwidth == pytest.approx(1 / (2 * np.pi * tau), rel=0.02)
+    assert droop == pytest.approx(0.002, rel=0.05)
+
+
+def test_track_figures_fail_on_a_held_input_that_does_not_follow():
+    columns = track_columns(0.15e-9)
+    still = dict(columns, **{"v(outp)": np.full_like(columns["time"], 0.9), "v(outn)": np.full_like(columns["time"], 0.8)})
+    with pytest.raises(measure.RecordError):
+        model_bench.track_figures(still)
+    with pytest.raises(measure.RecordError):
+        model_bench.track_figures(track_columns(0.15e-9, sign=-1.0))
+    short = {name: values[columns["time"] < 14e-9] for name, values in columns.items()}
+    with pytest.raises(measure.RecordError):
+        model_bench.track_figures(short)
+
+
+def test_track_deck_takes_the_bench_circuit_with_a_step():
+    class Corner:
+        def includes(self):
+            return ".include header\n"
+    deck = model_bench.track_deck(Corner())
+    assert "sin(" not in deck.split(".control")[0]
+    assert deck.count("vsig_p ") == 1 and deck.count("xdut inp inn outp outn track bottom") == 1
