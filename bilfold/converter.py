@@ -72,9 +72,13 @@ def stop(process):
         process.wait()
 
 
-def model_gap(parameter_file, codes, instants, amplitude, frequency):
-    """Figures of the model with its noise off on the transistor record's samples."""
+def model_gap(parameter_file, codes, instants, amplitude, frequency, trim_code):
+    """Figures of the model with its noise off on the transistor record's samples. The block
+    benches' own search must have found the record's trim code."""
     parameters = model.load(parameter_file)
+    if parameters.trim_code != trim_code:
+        raise measure.RecordError(f"the model's search found trim code {parameters.trim_code}, "
+                                  f"the whole converter {trim_code}")
     gap, model_sndr, _ = model.model_gap_db(parameters, codes, instants, amplitude, frequency, SINE_BIN)
     return {"model_gap_db": gap, "model_sndr_db": model_sndr, "model_trim_code": parameters.trim_code}
 
@@ -97,7 +101,8 @@ def sine(corner):
     print_figures(figures)
     if process.wait() != 0:
         raise measure.RecordError(f"the model's block benches failed, see {corner.directory / 'model.log'}")
-    print_figures(model_gap(corner.directory / MODEL_FOLDER / MODEL_PARAMETERS, codes, instants, amplitude, frequency))
+    print_figures(model_gap(corner.directory / MODEL_FOLDER / MODEL_PARAMETERS, codes, instants, amplitude, frequency,
+                            figures["final_trim"]))
 
 
 def ramp(corner):

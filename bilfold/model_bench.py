@@ -27,6 +27,7 @@ RECORD_SAMPLES = 12
 HALF_PERIOD = 2.5e-9
 TRACK_POINTS = 10
 TRACK_EDGE = 50e-12
+NEAR_CROSSING_LSB = 2.0
 # the track_hold bench's sampling edge at 13 ns and a step of 0.2 V differential about 0.4 ns after its
 # track phase starts
 HOLD_EDGE = 12.975e-9
@@ -173,8 +174,12 @@ def settle_deck(corner, code):
 
 def settle_residual(columns, parameters, slope):
     """First-order memory of the fine signals at the strobe, fitted over the record's samples
-    after the lead: I(strobe) - F(x) = residual x (F(previous x) - F(x)), with F the DC sweep's
-    transfer. Also the rms of what that fit leaves, in LSB through the mean slope."""
+    after the lead with F the DC sweep's transfer and x the held input:
+    I(strobe) - F(x) = residual (F(previous x) - F(x)) - lag F'(x) dx/dt.
+    The lag is a shift of the sampling instant, which no figure of a coherent record sees, so the
+    model leaves it out; it is fitted so that it does not bias the residual. Also returns the
+    rms of what the fit leaves at the channels within NEAR_CROSSING_LSB of their crossing, in
+    LSB through the mean slope."""
     samples, instants, _ = record_held(LEAD_SAMPLES + RECORD_SAMPLES)
     time = columns["time"]
     strobes = instants + HALF_PERIOD
@@ -183,13 +188,23 @@ def settle_residual(columns, parameters, slope):
     at_strobe = np.stack([np.interp(strobes, time, columns[f"i(v.xadc.vprobe_p{index})"]
                                     - columns[f"i(v.xadc.vprobe_n{index})"]) for index in range(16)], axis=-1)
     final = model.fine_signals(parameters, samples)
-    error = (at_strobe - final)[LEAD_SAMPLES:]
-    change = (np.roll(final, 1, axis=0) - final)[LEAD_SAMPLES:]
+    gradients = np.stack([np.interp(samples, parameters.sweep_v, np.gradient(current, parameters.sweep_v))
+                          for current in parameters.fine_currents], axis=-1)
+    frequency = SIGNAL_BIN / COUNT * model.SAMPLE_RATE
+    rate = model.sine_amplitude(DBFS) * 2 * np.pi * frequency * np.cos(
+        2 * np.pi * frequency * np.arange(len(samples)) / model.SAMPLE_RATE)
+
+    error = (at_strobe - final)[LEAD_SAMPLES:].ravel()
+    change = (np.roll(final, 1, axis=0) - final)[LEAD_SAMPLES:].ravel()
+    shift = -(gradients * rate[:, None])[LEAD_SAMPLES:].ravel()
     if not np.any(change):
         raise measure.RecordError("no fine signal moves between the samples")
-    residual = float(np.sum(error * change) / np.sum(change ** 2))
-    left = np.sqrt(np.mean((error - residual * change) ** 2)) / slope
-    return residual, float(left)
+    (residual, lag), _, _, _ = np.linalg.lstsq(np.stack([change, shift], axis=1), error, rcond=None)
+    near = np.abs(final[LEAD_SAMPLES:].ravel()) < NEAR_CROSSING_LSB * slope
+    if not np.any(near):
+        raise measure.RecordError("no fine signal lies near its crossing at a strobe")
+    left = np.sqrt(np.mean((error - residual * change - lag * shift)[near] ** 2)) / slope
+    return float(residual), float(lag), float(left)
 
 
 def hold_noise_deck(corner):
@@ -291,7 +306,7 @@ def block_parameters(corner):
     offset = comparator["offset_ua"] * 1e-6
     sweep_v, fine = sweep_parameters(vd, currents)
     spice.run(corner, "settle", settle_deck(corner, code))
-    residual, settle_error = settle_residual(measure.read_wrdata(corner.directory / "settle.txt"),
+    residual, settle_lag, settle_error = settle_residual(measure.read_wrdata(corner.directory / "settle.txt"),
                                              model.Parameters(sweep_v, fine, offset), slope)
     parameters = model.Parameters(
         sweep_v, fine, offset,
@@ -316,6 +331,7 @@ def block_parameters(corner):
         "common_current_ua": common * 1e6,
         "mean_slope_ua_per_lsb": slope * 1e6,
         "settle_residual": residual,
+        "settle_lag_ps": settle_lag * 1e12,
         "settle_error_lsb": settle_error,
     })
     return parameters, figures

@@ -199,14 +199,16 @@ def test_model_gap_from_a_saved_parameter_file(tmp_path):
     assert (amplitude, frequency) == (pytest.approx(0.3776), pytest.approx(7.8125e6))
     held = model.tracked_sine(amplitude, frequency, instants, parameters.bandwidth_hz)
     codes = model.convert(parameters, held, noise=False)
-    figures = converter.model_gap(path, codes, instants, amplitude, frequency)
+    figures = converter.model_gap(path, codes, instants, amplitude, frequency, 19)
     assert figures["model_gap_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["model_trim_code"] == 19
+    with pytest.raises(measure.RecordError, match="trim code"):
+        converter.model_gap(path, codes, instants, amplitude, frequency, 18)
     with pytest.raises(measure.RecordError):
-        converter.model_gap(tmp_path / "missing.npz", codes, instants, amplitude, frequency)
+        converter.model_gap(tmp_path / "missing.npz", codes, instants, amplitude, frequency, 19)
     (tmp_path / "garbled.npz").write_text("not a parameter file")
     with pytest.raises(measure.RecordError):
-        converter.model_gap(tmp_path / "garbled.npz", codes, instants, amplitude, frequency)
+        converter.model_gap(tmp_path / "garbled.npz", codes, instants, amplitude, frequency, 19)
 
 
 def test_sine_input_of_a_garbled_deck_fails():
@@ -253,13 +255,17 @@ def test_printed_figures_once_and_numeric():
         model_bench.printed("bw_mhz = 12abc\n", ["bw_mhz"])
 
 
-def settle_columns(residual):
-    """Fine signals that hold a fraction residual of the previous sample's at each strobe."""
+def settle_columns(residual, lag=0.0):
+    """Fine signals that hold a fraction residual of the previous sample's at each strobe and
+    lag the held input by lag seconds."""
     parameters = ideal()
     samples, instants, points = model_bench.record_held(model_bench.LEAD_SAMPLES + model_bench.RECORD_SAMPLES)
     strobes = instants + model_bench.HALF_PERIOD
+    frequency = 59 / 128 * 200e6
+    rate = model.sine_amplitude(-0.5) * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * np.arange(len(samples)) / 200e6)
     final = model.fine_signals(parameters, samples)
-    at_strobe = final + residual * (np.roll(final, 1, axis=0) - final)
+    at_strobe = model.fine_signals(parameters, samples - lag * rate)
+    at_strobe = at_strobe + residual * (np.roll(final, 1, axis=0) - final)
     time = np.sort(np.concatenate([strobes, strobes - 1e-12, strobes + 1e-12, [0.0]]))
     columns = {"time": time}
     for index in range(16):
@@ -269,12 +275,13 @@ def settle_columns(residual):
     return parameters, columns
 
 
-@pytest.mark.parametrize("residual", [0.12, -0.05])
-def test_settle_residual_of_a_known_memory_either_sign(residual):
-    parameters, columns = settle_columns(residual)
-    found, left = model_bench.settle_residual(columns, parameters, SLOPE)
-    assert found == pytest.approx(residual, abs=1e-6)
-    assert left == pytest.approx(0.0, abs=1e-6)
+@pytest.mark.parametrize("residual, lag", [(0.12, 0.0), (-0.05, 0.0), (0.08, 20e-12), (0.0, -15e-12)])
+def test_settle_residual_of_a_known_memory_either_sign(residual, lag):
+    parameters, columns = settle_columns(residual, lag)
+    found, found_lag, left = model_bench.settle_residual(columns, parameters, SLOPE)
+    assert found == pytest.approx(residual, abs=0.01)
+    assert found_lag == pytest.approx(lag, abs=2e-12)
+    assert left < 0.05
 
 
 def test_held_record_holds_each_sample_for_half_a_period():
@@ -330,3 +337,38 @@ def test_track_deck_takes_the_bench_circuit_with_a_step():
     deck = model_bench.track_deck(Corner())
     assert "sin(" not in deck.split(".control")[0]
     assert deck.count("vsig_p ") == 1 and deck.count("xdut inp inn outp outn track bottom") == 1
+
+
+def test_sine_bench_sets_the_model_beside_the_deck(tmp_path, monkeypatch, capsys):
+    import subprocess
+    import sys
+
+    parameters = ideal(trim_code=19)
+    amplitude, frequency = converter.sine_input((converter.ROOT / "benches" / "sine.sp").read_text())
+    instants = 452.5e-9 + np.arange(128) * 5e-9
+    codes = model.convert(parameters, model.tracked_sine(amplitude, frequency, instants, parameters.bandwidth_hz),
+                          noise=False)
+
+    class Corner:
+        directory = tmp_path
+
+    def start(status):
+        def started(corner):
+            (corner.directory / converter.MODEL_FOLDER).mkdir(exist_ok=True)
+            model.save(parameters, corner.directory / converter.MODEL_FOLDER / converter.MODEL_PARAMETERS)
+            return subprocess.Popen([sys.executable, "-c", f"raise SystemExit({status})"])
+        return started
+
+    record = {"sndr_db": measure.sndr_db(codes, 5), "final_trim": 19}
+    monkeypatch.setattr(converter, "deck", lambda corner, bench: "deck\n")
+    monkeypatch.setattr(converter.spice, "run", lambda corner, name, deck: "")
+    monkeypatch.setattr(converter.post, "sine_record", lambda folder: (dict(record), codes, instants))
+    monkeypatch.setattr(converter, "start_model_parameters", start(0))
+    converter.sine(Corner())
+    printed = capsys.readouterr().out
+    assert "model_gap_db = 0\n" in printed and "final_trim = 19\n" in printed
+    assert (tmp_path / "sine_codes.txt").is_file()
+
+    monkeypatch.setattr(converter, "start_model_parameters", start(1))
+    with pytest.raises(measure.RecordError, match="block benches failed"):
+        converter.sine(Corner())
