@@ -18,9 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SIGNAL_BIN = 59
 COUNT = 128
 DBFS = -0.5
-# the fine path's sweep, shorter than the dnl bench's: the folders' lag of a few ns moves every
-# crossing alike, which neither the INL nor the model's SNDR sees
-SWEEP = 1e-6
+# the fine path's sweep, a fifth of the dnl bench's: the folders' lag of a few ns moves every
+# crossing alike, which neither the INL nor the model's SNDR sees. On one draw the transitions
+# moved by 0.057 LSB against a 1 us sweep, each within 0.008 LSB of that shift
+SWEEP = 0.6e-6
 # the settling deck holds LEAD_SAMPLES and then RECORD_SAMPLES samples of the bin 59 record
 LEAD_SAMPLES = 2
 RECORD_SAMPLES = 12
@@ -37,10 +38,10 @@ TRACK_STEP_EDGE = 20e-12
 TRACK_FIT_DELAY = 50e-12
 TAU_RANGE = (5e-12, 50e-9)
 # the comparators' offsets in a draw: a ramp of +/-6 uA (about 5 sigma) in 0.5 uA steps, with
-# time steps of up to 20 ps, so that a draw takes about two minutes
+# time steps of up to 50 ps, which gave the same sixteen offsets as 20 ps on one draw
 OFFSET_RAMP_UA = 6.0
 OFFSET_RAMP = 120e-9
-OFFSET_STEP = 20e-12
+OFFSET_STEP = 50e-12
 
 
 def printed(log, names):
