@@ -176,9 +176,10 @@ def settle_deck(corner, code):
 def settle_residual(columns, parameters, slope):
     """First-order memory of the fine signals at the strobe, fitted over the record's samples
     after the lead with F the DC sweep's transfer and x the held input:
-    I(strobe) - F(x) = residual (F(previous x) - F(x)) - lag F'(x) dx/dt.
-    The lag is a shift of the sampling instant, which no figure of a coherent record sees, so the
-    model leaves it out; it is fitted so that it does not bias the residual. Also returns the
+    I(strobe) - F(x) = residual (F(previous x) - F(x)) - lag F'(x) dx/dt - offset F'(x).
+    The lag is a shift of the sampling instant and the offset the sweep's own lag, neither of
+    which a figure of a coherent record sees, so the model leaves both out; they are fitted so
+    that they do not bias the residual. Also returns the
     rms of what the fit leaves at the channels within NEAR_CROSSING_LSB of their crossing, in
     LSB through the mean slope."""
     samples, instants, _ = record_held(LEAD_SAMPLES + RECORD_SAMPLES)
@@ -198,13 +199,16 @@ def settle_residual(columns, parameters, slope):
     error = (at_strobe - final)[LEAD_SAMPLES:].ravel()
     change = (np.roll(final, 1, axis=0) - final)[LEAD_SAMPLES:].ravel()
     shift = -(gradients * rate[:, None])[LEAD_SAMPLES:].ravel()
+    offset = -gradients[LEAD_SAMPLES:].ravel()
     if not np.any(change):
         raise measure.RecordError("no fine signal moves between the samples")
-    (residual, lag), _, _, _ = np.linalg.lstsq(np.stack([change, shift], axis=1), error, rcond=None)
+    terms = np.stack([change, shift, offset], axis=1)
+    fit, _, _, _ = np.linalg.lstsq(terms, error, rcond=None)
+    residual, lag = fit[0], fit[1]
     near = np.abs(final[LEAD_SAMPLES:].ravel()) < NEAR_CROSSING_LSB * slope
     if not np.any(near):
         raise measure.RecordError("no fine signal lies near its crossing at a strobe")
-    left = np.sqrt(np.mean((error - residual * change - lag * shift)[near] ** 2)) / slope
+    left = np.sqrt(np.mean((error - terms @ fit)[near] ** 2)) / slope
     return float(residual), float(lag), float(left)
 
 

@@ -255,16 +255,16 @@ def test_printed_figures_once_and_numeric():
         model_bench.printed("bw_mhz = 12abc\n", ["bw_mhz"])
 
 
-def settle_columns(residual, lag=0.0):
-    """Fine signals that hold a fraction residual of the previous sample's at each strobe and
-    lag the held input by lag seconds."""
+def settle_columns(residual, lag=0.0, shift=0.0):
+    """Fine signals that hold a fraction residual of the previous sample's at each strobe, lag
+    the held input by lag seconds and read it shift volts low."""
     parameters = ideal()
     samples, instants, points = model_bench.record_held(model_bench.LEAD_SAMPLES + model_bench.RECORD_SAMPLES)
     strobes = instants + model_bench.HALF_PERIOD
     frequency = 59 / 128 * 200e6
     rate = model.sine_amplitude(-0.5) * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * np.arange(len(samples)) / 200e6)
     final = model.fine_signals(parameters, samples)
-    at_strobe = model.fine_signals(parameters, samples - lag * rate)
+    at_strobe = model.fine_signals(parameters, samples - lag * rate - shift)
     at_strobe = at_strobe + residual * (np.roll(final, 1, axis=0) - final)
     time = np.sort(np.concatenate([strobes, strobes - 1e-12, strobes + 1e-12, [0.0]]))
     columns = {"time": time}
@@ -275,9 +275,10 @@ def settle_columns(residual, lag=0.0):
     return parameters, columns
 
 
-@pytest.mark.parametrize("residual, lag", [(0.12, 0.0), (-0.05, 0.0), (0.08, 20e-12), (0.0, -15e-12)])
-def test_settle_residual_of_a_known_memory_either_sign(residual, lag):
-    parameters, columns = settle_columns(residual, lag)
+@pytest.mark.parametrize("residual, lag, shift", [(0.12, 0.0, 0.0), (-0.05, 0.0, 0.0), (0.08, 20e-12, 0.0),
+                                                  (0.0, -15e-12, 0.0), (0.1, 0.0, 0.2 * LSB)])
+def test_settle_residual_of_a_known_memory_either_sign(residual, lag, shift):
+    parameters, columns = settle_columns(residual, lag, shift)
     found, found_lag, left = model_bench.settle_residual(columns, parameters, SLOPE)
     assert found == pytest.approx(residual, abs=0.01)
     assert found_lag == pytest.approx(lag, abs=2e-12)
