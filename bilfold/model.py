@@ -109,6 +109,11 @@ def ktc_noise_v(capacitance, temperature):
     return float(np.sqrt(2 * BOLTZMANN * temperature / capacitance))
 
 
+def ktc_capacitance(noise_v, temperature):
+    """The hold capacitance, each side, that samples a differential rms noise of noise_v."""
+    return float(2 * BOLTZMANN * temperature / noise_v ** 2)
+
+
 def integrated_rms(frequency, density, stop=None):
     """rms of a noise density (per root hertz) integrated over frequency up to stop."""
     frequency = np.asarray(frequency, dtype=float)

@@ -6,6 +6,7 @@ usage: python3 -m bilfold.model_bench model          (a command bench, every cor
        python3 -m bilfold.model_bench parameters FILE
        python3 -m bilfold.model_bench summary MODEL_RUNS INL_RUNS PLOT.png"""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -118,6 +119,14 @@ def track_figures(columns):
     held = np.interp(start, time, difference)
     droop = np.ptp(difference[window]) / abs(held) * HALF_PERIOD / (end - start)
     return 1 / (2 * np.pi * tau), float(droop)
+
+
+def temperature():
+    """The corner's temperature in kelvin."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise measure.RecordError("SIGNOFF_TEMP is not set to a number") from None
 
 
 def trims(code):
@@ -329,6 +338,7 @@ def block_parameters(corner):
         "bandwidth_mhz": bandwidth * 1e-6,
         "droop_ppm": parameters.droop * 1e6,
         "ktc_noise_lsb": ktc / model.LSB,
+        "ktc_capacitance_pf": model.ktc_capacitance(ktc, temperature()) * 1e12,
         "comparator_offset_ua": comparator["offset_ua"],
         "comparator_noise_ua": comparator_noise * 1e6,
         "comparator_noise_lsb": comparator_noise / slope,

@@ -12,7 +12,8 @@ Every figure in this datasheet comes from ngspice on transistors, with the folde
 from its extracted layout (capacitance only) and every other block from its schematic with
 junction areas and estimated wire loads. The figures are from the whole sign-off run of
 ``make check`` or from ``signoff sim`` where a table says so, and each table names the bench.
-The Python model is not built yet.
+The model's figures come from the Python model, whose parameters come from block simulations
+of the same corner (section Model).
 
 Operation
 ---------
@@ -324,6 +325,123 @@ a time constant near 0.7 ns. ``make replica-sweep`` (``doc/replica_sweep.txt``, 
 before the last bias change) puts the replica's target at codes 18.97, 7.05, 20.94 and 24.15
 at typ, slow_hot, slow_cold and fast_cold, inside the plan's 6 to 25.
 
+Model
+-----
+
+The Python model (``bilfold/model.py``) converts a record sample by sample, one function for
+each effect. The differential input passes a first-order track path with its 50 ohm source and
+loses its droop over the hold, and the hold capacitors' kT/C noise is added. The sixteen fine
+signals at the held input are read from a DC sweep of the fine path at the corner's trim code,
+which holds the preamps, the extracted folders and their mirrors, so the fold shape and the
+pair and mirror offsets of the sweep (systematic ones with nominal devices, random ones in a
+mismatch draw) are in the model as simulated. A fraction of the previous sample's fine signals
+is left at the strobe. Each fine comparator reads 1 when its signal, with its noise, exceeds
+its offset, and the four coarse comparators compare the held input with positions 8, 24, 40
+and 56. The encoder's equations of section Operation give the code, clamped to 0 to 63. The noise is
+drawn from numpy's ``default_rng`` with the fixed seed 59.
+
+The ``model`` bench builds the parameters at each corner from its own block runs, one after
+the other, and nothing is kept between runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - typ
+     - slow_hot
+   * - trim code
+     - the trim search after a 100 ns supply ramp (calibration deck)
+     - 19
+     - 7
+   * - fine signals
+     - DC sweep of the fine path at that code over 0.6 us, from -36 to +36 LSB
+     - mean slope at a crossing 13.3 uA/LSB
+     - 7.7 uA/LSB
+   * - track bandwidth
+     - first-order fit to the held difference after a 0.2 V step early in a track phase, in the
+       ``track_hold`` bench's circuit with its 50 ohm source and twenty preamp loads a side
+     - 1067 MHz
+     - 673 MHz
+   * - droop
+     - the same run, the held difference's change from 0.4 ns after the hold edge to its end
+     - 1009 ppm
+     - 865 ppm
+   * - kT/C noise
+     - .noise across one hold capacitor in track, integrated to 1 THz, times the square root of 2
+     - 0.0081 LSB rms
+     - 0.0088 LSB rms
+   * - comparator offset
+     - ``comparator`` bench, systematic, every channel and coarse comparator
+     - -0.10 uA
+     - -0.10 uA
+   * - comparator noise
+     - .noise of one comparator at the sweep's common current (98 and
+       62 uA), latch in reset, input-referred and integrated up to
+       1 / (2 x decision time)
+     - 0.012 LSB rms
+     - 0.017 LSB rms
+   * - settling residual
+     - the fine path behind an ideal hold of 14 samples of the bin 59 record, read at each strobe
+       2.5 ns after the hold edge
+     - -0.0087
+     - 0.0011
+
+Both noise figures are estimates, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The .noise deck of the track-and-hold holds the switch gates at 0.9 vdd
+above the input, since a DC operating point cannot hold the floating bootstrap capacitor. The
+settling fit also takes out a shift of the sampling instant (7 and
+34 ps) and the sweep's own lag, which no figure of a coherent record
+sees. What the fit leaves at the channels within 2 LSB of their crossing,
+0.07 LSB rms at typical and 0.12 at slow_hot, is
+not in the model; as an uncorrelated error it would take about 0.2 and
+0.6 dB off the SNDR.
+
+Model figures (``signoff sim`` runs of bench ``model`` on this tree; slow_cold and fast_cold were
+not run outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - typ
+     - slow_hot
+     - Limit
+   * - SNDR
+     - 128 samples, bin 59, -0.5 dBFS, with noise
+     - 37.3 dB
+     - 36.7 dB
+     - 33 dB or more
+   * - SFDR
+     - same record
+     - 49.0 dB
+     - 46.2 dB
+     - 45 dB or more (stretch)
+   * - SNDR with the noise off
+     - same record
+     - 37.2 dB
+     - 36.7 dB
+     -
+   * - INL, DNL with nominal devices
+     - static sweep through the model
+     - 0.052, 0.040 LSB
+     - 0.252, 0.140 LSB
+     -
+
+The ``inl`` bench runs one fixed-seed mismatch draw at typical: the fine path's sweep at trim
+code 16 and the sixteen comparators' offsets from a +/-6 uA ramp, then the model's INL, the
+worst of transitions 1 to 63 against the line through the first and the last. The encoder
+counts ones, so a crossing that passes its neighbour narrows a code rather than losing it.
+Over 3 draws (``signoff sim`` of the ``inl`` bench, ``make model``) the model's INL is 0.69
+to 1.10 LSB against the specification's 1.0, with a DNL of 0.47 to 0.58 LSB and no missing
+code; the transistor-level reading of the same sweeps and offsets gives 0.69 to 1.10 LSB.
+
+The ``sine`` bench starts the model's block runs in a second process beside the whole
+converter's deck, and prints ``model_gap_db``, the difference between the model's SNDR with
+its noise off on the record's own sampling instants and the record's SNDR, failing if the two
+searches found different trim codes. It has not been run on this tree.
+
 Plots
 -----
 
@@ -337,6 +455,11 @@ no drawn block). The layout is drawn by ``layout/folder.py``.
 
    Spectrum of 128 samples in bin 5 at -0.5 dBFS, whole converter on transistors with its
    logic, typical corner (bench ``sine``).
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model's 128 samples in bin 59 at -0.5 dBFS with its noise, typical corner
+   (bench ``model``, a ``signoff sim`` run on this tree, drawn by ``python3 -m bilfold.plots``).
 
 .. figure:: fine_signals.png
 

@@ -39,7 +39,7 @@ still open is listed in ``signoff/pending``.
      - Offsets are stated in LSB through the slope at each corner. The dnl bench adds the
        comparator's measured systematic offset to every crossing with the sign of its slope.
      - ``dnl`` at every corner (offset and codes 1 to 5 and 58 to 62 printed), ``comparator``.
-       The random part waits for the model's INL.
+       The random part is in the ``inl`` bench (the model's INL over 20 draws).
    * - 4
      - Open folder ends: with wide cells crossing 4 moved past crossing 5 at 110 C, so the ramp
        stepped by 4 codes.
@@ -75,8 +75,8 @@ still open is listed in ``signoff/pending``.
        INL near 1 LSB.
      - serious
      - Budget redone with the preamps (0.2 LSB rms static). Input devices of 8.4 um2.
-     - ``sine`` at typical now. The model's SNDR at every corner and INL over 20 draws are
-       still to come.
+     - ``sine`` at typical, the ``model`` bench's SNDR in bin 59 at every corner and the
+       ``inl`` bench over 20 draws.
    * - 9
      - Coarse and fine polarity: the (-1)^k rule applied to the coarse cells inverted two of
        them, and uniform comparator wiring read code 28 for 12.
@@ -117,7 +117,8 @@ reading of the plan.
      - Fold current 100 uA, 0.8 um2 mirror units, 16 um2 preamp inputs, a comparator gain
        stage. The matching rows measure each contributor against the plan's budget.
      - ``matching`` rows ``preamp_match``, ``folder_match``, ``comparator_match`` (20 draws);
-       ``make mismatch`` (``doc/mismatch.txt``). The model's INL is still to come.
+       ``make mismatch`` (``doc/mismatch.txt``); the ``inl`` bench (the model's INL over 20
+       draws).
    * - 12
      - Comparator offset unresolved: half of the draws fell outside +/-5 uA.
      - serious

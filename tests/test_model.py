@@ -91,6 +91,7 @@ def test_ktc_of_a_known_capacitor():
     assert model.ktc_noise_v(1e-12, 300) == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300 / 1e-12), rel=1e-9)
     assert model.ktc_noise_v(1e-12, 300) == pytest.approx(91.0e-6, rel=0.01)
     assert model.ktc_noise_v(4e-12, 300) == pytest.approx(45.5e-6, rel=0.01)
+    assert model.ktc_capacitance(model.ktc_noise_v(1.3e-12, 383), 383) == pytest.approx(1.3e-12)
 
 
 def test_integrated_rc_noise_is_kt_over_c():
