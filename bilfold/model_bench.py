@@ -30,8 +30,8 @@ HALF_PERIOD = 2.5e-9
 TRACK_POINTS = 10
 TRACK_EDGE = 50e-12
 NEAR_CROSSING_LSB = 2.0
-# the track_hold bench's sampling edge at 13 ns and a step of 0.2 V differential about 0.4 ns after its
-# track phase starts
+# the track_hold bench's sampling edge at 13 ns, and a step of 0.2 V differential about 0.4 ns
+# after its track phase starts
 HOLD_EDGE = 12.975e-9
 TRACK_STEP = 0.2
 TRACK_STEP_AT = 11.0e-9
@@ -188,9 +188,9 @@ def settle_residual(columns, parameters, slope):
     I(strobe) - F(x) = residual (F(previous x) - F(x)) - lag F'(x) dx/dt - offset F'(x).
     The lag is a shift of the sampling instant and the offset the sweep's own lag, neither of
     which a figure of a coherent record sees, so the model leaves both out; they are fitted so
-    that they do not bias the residual. Also returns the
-    rms of what the fit leaves at the channels within NEAR_CROSSING_LSB of their crossing, in
-    LSB through the mean slope."""
+    that they do not bias the residual. Returns the residual, the lag and the rms of what the
+    fit leaves at the channels within NEAR_CROSSING_LSB of their crossing, in LSB through the
+    mean slope."""
     samples, instants, _ = record_held(LEAD_SAMPLES + RECORD_SAMPLES)
     time = columns["time"]
     strobes = instants + HALF_PERIOD
@@ -295,10 +295,13 @@ def block_parameters(corner):
     figures = {"trim_code": calibration.searched_code(corner)}
     code = figures["trim_code"]
 
+    # track-and-hold
     spice.run(corner, "track", track_deck(corner))
     bandwidth, droop = track_figures(measure.read_wrdata(corner.directory / "track.txt", ["v(outp)", "v(outn)"]))
-    comparator = block_bench(corner, "comparator", ["offset_ua", "decision_ns"])
+    spice.run(corner, "hold_noise", hold_noise_deck(corner))
+    ktc = np.sqrt(2) * model.integrated_rms(*noise_spectrum(corner.directory / "hold_noise.txt", "onoise_spectrum"))
 
+    # fine path
     (corner.directory / "fine_path.spice").write_text(dnl.top_level().netlist(fine_path=True))
     spice.run(corner, "sweep", dnl.sweep_deck(corner, code, duration=SWEEP, saved=["v(xadc.vbn_cmp)"]))
     sweep = measure.read_wrdata(corner.directory / "sweep.txt", ["v(xadc.vbn_cmp)"])
@@ -306,22 +309,22 @@ def block_parameters(corner):
     levels, slopes = dnl.transitions(vd, currents, 0.0)
     slope = float(np.mean(np.abs(slopes)))
     common = float(np.mean(mismatch.common_currents(vd, sweep, levels)))
+    sweep_v, fine = sweep_parameters(vd, currents)
 
-
-    spice.run(corner, "hold_noise", hold_noise_deck(corner))
-    ktc = np.sqrt(2) * model.integrated_rms(*noise_spectrum(corner.directory / "hold_noise.txt", "onoise_spectrum"))
-
+    # comparator
+    comparator = block_bench(corner, "comparator", ["offset_ua", "decision_ns"])
+    offset = comparator["offset_ua"] * 1e-6
     vbn_cmp = float(sweep["v(xadc.vbn_cmp)"][-1])
     spice.run(corner, "comparator_noise", comparator_noise_deck(corner, vbn_cmp, common))
     decision_bandwidth = 1 / (2 * comparator["decision_ns"] * 1e-9)
     comparator_noise = model.integrated_rms(*noise_spectrum(corner.directory / "comparator_noise.txt",
                                                             "inoise_spectrum"), stop=decision_bandwidth)
 
-    offset = comparator["offset_ua"] * 1e-6
-    sweep_v, fine = sweep_parameters(vd, currents)
+    # settling at the strobe
     spice.run(corner, "settle", settle_deck(corner, code))
     residual, settle_lag, settle_error = settle_residual(measure.read_wrdata(corner.directory / "settle.txt"),
-                                             model.Parameters(sweep_v, fine, offset), slope)
+                                                         model.Parameters(sweep_v, fine, offset), slope)
+
     parameters = model.Parameters(
         sweep_v, fine, offset,
         bandwidth_hz=bandwidth,

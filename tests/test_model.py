@@ -374,3 +374,34 @@ def test_sine_bench_sets_the_model_beside_the_deck(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(converter, "start_model_parameters", start(1))
     with pytest.raises(measure.RecordError, match="block benches failed"):
         converter.sine(Corner())
+
+
+def test_corner_temperature_in_kelvin(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "110")
+    assert model_bench.temperature() == pytest.approx(383.15)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(measure.RecordError):
+        model_bench.temperature()
+
+
+def test_summary_of_model_and_inl_runs(tmp_path, capsys):
+    model_runs, inl_runs = tmp_path / "model", tmp_path / "inl"
+    (model_runs / "typ").mkdir(parents=True)
+    k = np.arange(128)
+    codes = np.round(31.5 + 30 * np.sin(2 * np.pi * 59 * k / 128)).astype(int)
+    (model_runs / "typ" / "model_codes.txt").write_text(" ".join(str(code) for code in codes) + "\n")
+    (model_runs / "typ" / "command.log").write_text("sndr_db = 36.5\nsfdr_db = 48.1\n")
+    for sample, value in ((1, "0.92"), (2, "1.07")):
+        (inl_runs / f"typ_sample_{sample}").mkdir(parents=True)
+        (inl_runs / f"typ_sample_{sample}" / "command.log").write_text(f"inl_lsb = {value}\n")
+    model_bench.summary(model_runs, inl_runs, tmp_path / "spectrum.png")
+    printed = capsys.readouterr().out
+    assert "model inl_lsb = 1.070, worst of 2 draws" in printed
+    assert (tmp_path / "spectrum.png").is_file()
+
+    (inl_runs / "typ_sample_3").mkdir()
+    with pytest.raises(measure.RecordError, match="1 inl draws failed"):
+        model_bench.summary(model_runs, inl_runs, tmp_path / "spectrum.png")
+    (model_runs / "typ" / "command.log").write_text("error: a deck failed\n")
+    with pytest.raises(measure.RecordError, match="no sndr_db"):
+        model_bench.summary(model_runs, inl_runs, tmp_path / "spectrum.png")
