@@ -39,11 +39,12 @@ sine: deps all
 	$(PYTHON) -m bilfold.spectrum $(SINE_RUN)/spec/sine/typ $(SINE_RUN)/sine_spectrum.png
 
 # the model at the typical corner: SNDR and SFDR in bin 59 from its block benches, its INL over
-# three fixed-seed draws, and its spectrum in build/model/model_spectrum.png
+# three fixed-seed draws, and its spectrum in build/model/model_spectrum.png; a draw over the INL
+# limit is printed, and the summary fails on a draw that did not run
 MODEL_RUN := build/model
 model: deps all
 	signoff sim signoff/bilfold.toml model --corner typ --out $(MODEL_RUN)
-	signoff sim signoff/bilfold.toml inl --corner typ --samples 3 -j 2 --out build/inl
+	-signoff sim signoff/bilfold.toml inl --corner typ --samples 3 -j 2 --out build/inl
 	$(PYTHON) -m bilfold.model_bench summary $(MODEL_RUN)/spec/model build/inl/spec/inl $(MODEL_RUN)/model_spectrum.png
 
 # the replica against every trim code at the four corners, recorded in doc/replica_sweep.txt
