@@ -337,7 +337,7 @@ pair and mirror offsets of the sweep (systematic ones with nominal devices, rand
 mismatch draw) are in the model as simulated. A fraction of the previous sample's fine signals
 is left at the strobe. Each fine comparator reads 1 when its signal, with its noise, exceeds
 its offset, and the four coarse comparators compare the held input with positions 8, 24, 40
-and 56. The encoder's equations of section Operation give the code, clamped to 0 to 63. The noise is
+and 56. The encoder's equations (Operation) give the code, clamped to 0 to 63. The noise is
 drawn from numpy's ``default_rng`` with the fixed seed 59.
 
 The ``model`` bench builds the parameters at each corner from its own block runs, one after
@@ -433,9 +433,11 @@ The ``inl`` bench runs one fixed-seed mismatch draw at typical: the fine path's 
 code 16 and the sixteen comparators' offsets from a +/-6 uA ramp, then the model's INL, the
 worst of transitions 1 to 63 against the line through the first and the last. The encoder
 counts ones, so a crossing that passes its neighbour narrows a code rather than losing it.
-Over 3 draws (``signoff sim`` of the ``inl`` bench, ``make model``) the model's INL is 0.69
-to 1.10 LSB against the specification's 1.0, with a DNL of 0.47 to 0.58 LSB and no missing
-code; the transistor-level reading of the same sweeps and offsets gives 0.69 to 1.10 LSB.
+Over 20 draws (``signoff sim`` of the ``inl`` bench) the model's INL is 0.66 to 1.82 LSB
+against the specification's 1.0, with 8 draws over and draw 13 the worst, a DNL of 0.47 to
+0.99 LSB and no missing code. The transistor-level reading of the same sweeps and offsets
+gives 0.66 to 1.82 LSB. The preamp crossings and the interpolator mirror's offsets set it,
+and the per-channel offset trim of the plan is not built.
 
 The ``sine`` bench starts the model's block runs in a second process beside the whole
 converter's deck, and prints ``model_gap_db``, the difference between the model's SNDR with

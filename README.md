@@ -60,6 +60,7 @@ specification's (`signoff/bilfold.limits.toml`), except the rows marked as the p
 | SNDR, model with noise, 128 samples, bin 59 | 33 dB | 37.3 | 36.7 | not run | not run | `model` |
 | SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | not run | not run | `model` |
 | Model against transistors, noise off, bin 5 | 1.5 dB at typ | not run | | | | `sine` |
+| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.82 (open) | | | | `inl`, 0.66 to 1.82 LSB, 8 draws over |
 
 Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
 against the plan's matching budget, and the `calibration` bench over 8 draws:
@@ -91,9 +92,10 @@ benches at four crossed corners; the dnl bench gives 0.80 LSB at the fold ends a
 110 C, and every other figure holds there (`doc/design_notes.rst`, Crossed corners). The
 drawn folder passes DRC and LVS in `signoff run signoff/folder.toml` (128 x 98.7 um).
 
-Not built yet, and open in `signoff/pending`: INL over 20 draws, SNDR and SFDR in bin 59 and
-the model's agreement (all from the model), and the logic's bench, reset test and flow. Rows
-that are not met are listed there with their reasons; the attempts on the matching rows and
+Not built yet, and open in `signoff/pending`: the logic's bench, reset test and flow. The
+model's INL over 20 draws misses its limit and is listed there, and the model's agreement with
+the transistors is built into the `sine` bench but has not run on this tree. Rows that are not
+met are listed there with their reasons; the attempts on the matching rows and
 the settling are in `doc/design_notes.rst`, and `doc/design_review.rst` maps each finding of
 the plan's reviews to the run that covers it.
 
@@ -150,7 +152,8 @@ The model bench, run alone with `signoff sim` while three other simulations shar
 cores, took 6.0 minutes at typ and 5.8 at slow_hot, of which the trim search takes about 3 and
 the fine path's sweep and settling deck about 2. In the sine bench it runs in a second process
 beside the whole converter's deck, so the sine takes no longer. Its planted fault reruns it at
-every corner.
+every corner. The inl bench took 21.3 minutes for 20 draws run two at a time, about 2.1 minutes
+of one core a draw (sweep about 1.2, offsets about 0.7).
 
 The records start at the 90th clock edge, since the search ends 414 to 424 ns after the
 supply ramp at the slow corners. The extracted folder made each transient slower than the
