@@ -738,3 +738,43 @@ Track-and-hold.
   -0.4 V at the track edge and put 1.68 V across a gate at fast_cold, fixed by keeping it
   grounded through a late phase. At the slow corners the plates were regrounded before the
   switch was off, fixed with a faster receiver and larger gate pull-downs.
+
+Model
+-----
+
+Settling at the strobe.
+  A 0.34 V step held for 2.5 ns left the fine signals of folders at several folds moving in
+  opposite directions at the strobe (some still short by 0.5 LSB, others overshooting), so a
+  first-order memory fitted to it came out negative and meant nothing. The settling deck now
+  drives the fine path with an ideal hold of the bin 59 record itself, each sample tracked for
+  2.5 ns and held for 2.5 ns. Fitted over 12 samples, the memory is under 1% at typ and
+  slow_hot. What the errors at the strobe do follow is the input's slope at the hold edge: a
+  lag of 7 ps at typ and 34 ps at slow_hot, which is a shift of the sampling instant and costs
+  a coherent record nothing. The 0.6 us sweep also reads every crossing about 0.06 LSB late,
+  so the fit takes out a constant shift too; without it the remainder read 0.15 LSB in place
+  of 0.07 at typ. The remainder near the crossings, 0.07 LSB rms at typ and 0.12 at slow_hot
+  (``signoff sim`` of the ``model`` bench), is not in the model.
+
+Track bandwidth.
+  The ``track_hold`` bench derives its bandwidth from the delay of the output's zero crossing
+  behind the 95 MHz input, through a tangent. With a slow switch that crossing falls into the
+  next track phase and the figure turns meaningless: on copies with the bootstrap capacitors'
+  bottom plates grounded, a 0.2 pF bootstrap capacitor and a 3.2 um switch it gave no value,
+  378 MHz and -62 MHz at slow_hot. The model bench therefore fits a + b exp(-t / tau) to the
+  held difference after a 0.2 V step early in a track phase, on the same circuit and phases.
+  That gives 1067 MHz at typ (the bench's tangent 1176) and 673 MHz at slow_hot (854), and
+  13 MHz on the copy with grounded bottom plates.
+
+kT/C from .noise.
+  A DC operating point of the track-and-hold in track leaves the bootstrap capacitor floating,
+  and the switch gate settled at 1.01 V, 0.2 V above the input, so its noise read as a weak
+  switch's. The noise deck holds both gates at 0.9 vdd above the input. The noise of the output
+  alone did not settle with frequency, since above the plate switch's pole at about 6 GHz the
+  hold capacitor no longer shunts it; the charge that the bottom plate samples is the voltage
+  across the capacitor, whose noise integrates to 71 uV a side at typ, the kT/C of 0.81 pF.
+
+Planted fault in the model's benches.
+  ``tests/faults/bootstrap_bottom_plate.patch`` ties both bootstrap capacitors' bottom plates
+  to vss. On a patched copy the model bench gave a track bandwidth of 51 MHz and an SNDR of
+  31.4 dB at typ, and 13 MHz and 20.3 dB at slow_hot (``signoff sim``, slow_cold and fast_cold
+  not run), against 33 dB.
