@@ -750,8 +750,8 @@ Settling at the strobe.
   2.5 ns and held for 2.5 ns. Fitted over 12 samples, the memory is under 1% at typ and
   slow_hot. What the errors at the strobe do follow is the input's slope at the hold edge: a
   lag of 7 ps at typ and 34 ps at slow_hot, which is a shift of the sampling instant and costs
-  a coherent record nothing. The 0.6 us sweep also reads every crossing about 0.06 LSB late,
-  so the fit takes out a constant shift too; without it the remainder read 0.15 LSB in place
+  a coherent record nothing. The 0.6 us sweep also reads every crossing about 0.06 LSB away
+  from a 1 us sweep's, so the fit takes out a constant shift too; without it the remainder read 0.15 LSB in place
   of 0.07 at typ. The remainder near the crossings, 0.07 LSB rms at typ and 0.12 at slow_hot
   (``signoff sim`` of the ``model`` bench), is not in the model.
 
@@ -759,7 +759,7 @@ Track bandwidth.
   The ``track_hold`` bench derives its bandwidth from the delay of the output's zero crossing
   behind the 95 MHz input, through a tangent. With a slow switch that crossing falls into the
   next track phase and the figure turns meaningless: on copies with the bootstrap capacitors'
-  bottom plates grounded, a 0.2 pF bootstrap capacitor and a 3.2 um switch it gave no value,
+  bottom plates grounded, 20 fF bootstrap capacitors and 3.2 um switches it gave no value,
   378 MHz and -62 MHz at slow_hot. The model bench therefore fits a + b exp(-t / tau) to the
   held difference after a 0.2 V step early in a track phase, on the same circuit and phases.
   That gives 1067 MHz at typ (the bench's tangent 1176) and 673 MHz at slow_hot (854), and
