@@ -398,7 +398,7 @@ not in the model; as an uncorrelated error it would take about 0.2 and
 0.6 dB off the SNDR.
 
 Model figures (``signoff sim`` runs of bench ``model`` on this tree; slow_cold and fast_cold were
-not run outside CI):
+not run):
 
 .. list-table::
    :header-rows: 1
