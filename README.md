@@ -26,8 +26,10 @@ extracted layout (KLayout drawing, Magic extraction of capacitance through `sign
 every other block from its schematic with junction areas and estimated wire loads. Unless a
 row names another run, the figures are from the whole `signoff run` of `make check` on a
 clean clone (the final CI run, on commit 00673ca: SIGNOFF PASS for the folder, SIGNOFF OPEN
-for the converter). The Python model is not built yet, so no figure comes from it. The limits are the specification's (`signoff/bilfold.limits.toml`),
-except the rows marked as the project's own.
+for the converter). The rows of the Python model (`bilfold/model.py`) come from `signoff sim`
+runs of its benches on this tree, not yet from a CI run; its parameters come from block runs
+at the same corner, on transistors with the folder extracted. The limits are the
+specification's (`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -55,6 +57,10 @@ except the rows marked as the project's own.
 | Crossing shift, extracted against schematic | 0.25 LSB | 0.057 | 0.262 | 0.098 | 0.021 | `folder_extracted` (open at slow_hot) |
 | SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
 | Power at 200 MS/s | 16 mW at typ | 14.78 | | | | `sine` |
+| SNDR, model with noise, 128 samples, bin 59 | 33 dB | 37.3 | 36.7 | not run | not run | `model` |
+| SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | not run | not run | `model` |
+| Model against transistors, noise off, bin 5 | 1.5 dB at typ | not run | | | | `sine` |
+| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.82 (open) | | | | `inl`, 0.66 to 1.82 LSB, 8 draws over |
 
 Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
 against the plan's matching budget, and the `calibration` bench over 8 draws:
@@ -103,8 +109,7 @@ benches at four crossed corners; the dnl bench gives 0.80 LSB at the fold ends a
 110 C, and every other figure holds there (`doc/design_notes.rst`, Crossed corners). The
 drawn folder passes DRC and LVS in `signoff run signoff/folder.toml` (128 x 98.7 um).
 
-Not built yet, and open in `signoff/pending`: INL over 20 draws, SNDR and SFDR in bin 59 and
-the model's agreement (all from the model). Rows
+The model's INL over 20 draws misses its limit and is listed in `signoff/pending`. Rows
 that are not met are listed there with their reasons; the attempts on the matching rows and
 the settling are in `doc/design_notes.rst`, and `doc/design_review.rst` maps each finding of
 the plan's reviews to the run that covers it.
@@ -125,6 +130,7 @@ Other targets, none of them in CI:
 
 | Command | What it does |
 |---|---|
+| `make model` | The model bench at the typical corner and the inl bench over 3 fixed-seed draws; prints the model's SNDR and SFDR in bin 59 and each draw's INL with the worst, and writes the model's spectrum to `build/model/model_spectrum.png`. |
 | `make mismatch` | The fine path's DC sweep and the sixteen comparators' offsets over 20 fixed-seed draws at typical, with the transistor-level INL, DNL and missing codes of each draw recorded in `doc/mismatch.txt`, failures too. |
 | `make calibration-draws` | The calibration bench over 8 fixed-seed draws at slow_cold, recorded in `doc/calibration_draws.txt`. |
 | `make crossed` | Every block's shortest bench and the dnl and calibration benches at the crossed corners of `benches/crossed.toml` (ff at 1.08 V and 110 C, ss at 1.32 V and 0 C, tt with the passives at wcs and at bcs). |
@@ -158,6 +164,13 @@ at trtol 3 in another 37.0 minutes; that retry set the length of the run. The si
 settling bench took about 10 minutes a corner, the dnl bench 5 and the calibration bench 5
 to 6, the matching draws about a minute each, and the planted fault about 6 minutes.
 
+The model bench, run alone with `signoff sim` while three other simulations shared the 8
+cores, took 6.0 minutes at typ and 5.8 at slow_hot, of which the trim search takes about 3 and
+the fine path's sweep and settling deck about 2. In the sine bench it runs in a second process
+beside the whole converter's deck, so the sine takes no longer. Its planted fault reruns it at
+every corner. The inl bench took 21.3 minutes for 20 draws run two at a time, about 2.1 minutes
+of one core a draw (sweep about 1.2, offsets about 0.7).
+
 The records start at the 90th clock edge, since the search ends 414 to 424 ns after the
 supply ramp at the slow corners. The extracted folder made each transient slower than the
 schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp before the folder
@@ -175,11 +188,11 @@ above the supply with the strobe's edge, and its cause is not found (see the des
 | `cells/` | One SPICE subcircuit per block, and the top level `bilfold.spice` with its generator `bilfold.py`. `reference_ladder.spice` is generated by `reference_ladder.py`. |
 | `rtl/` | `encoder.sv`, `trim_search.sv`, the top `bilfold_logic.sv`, and `bilfold_cosim.sv`, which wraps it into one input and one output vector for ngspice's `d_cosim`. |
 | `benches/` | Plain ngspice decks of the benches, the folder settling bench's circuit (`folder_settle.inc`), the crossed-corner configuration (`crossed.toml`), and the logic's Icarus benches (`logic_bench.sv`, `reset_test.sv`). |
-| `bilfold/` | Python: measurement code, the command benches (`dnl`, `calibration`, `matching`, `mismatch`, `folder_settle`, `replica_sweep`, `flow`, and `logic` for the two Icarus benches) and plots. |
+| `bilfold/` | Python: measurement code, the behavioural model (`model.py`), the command benches (`dnl`, `calibration`, `matching`, `mismatch`, `folder_settle`, `replica_sweep`, `flow`, `logic` for the two Icarus benches, and `model` and `inl` in `model_bench.py`), the merging of the extracted folder's parallel units (`netlist.py`) and plots. |
 | `flow/` | The logic's configuration and constraints for the stock OpenROAD flow (`config.mk`, `constraint.sdc`), its track and global routing settings, and `timing.tcl`, which times the routed block at one corner. |
 | `layout/` | `folder.py`, the KLayout script that draws the folder from the kit's PCells. |
 | `signoff/` | `bilfold.toml`, the locked `bilfold.limits.toml` (an unchanged copy), `folder.toml` for the drawn folder, and `pending`. |
-| `tests/` | Unit tests of the measurement code with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a wiring slip in the top level, a mirror unit routed to its neighbour's output in the layout, the bias ready synchroniser's stages in the wrong order). |
+| `tests/` | Unit tests of the measurement code, the model and the netlist merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a wiring slip in the top level, the bootstrap capacitors' bottom plates tied to ground in the track-and-hold, a mirror unit routed to its neighbour's output in the layout, the bias ready synchroniser's stages in the wrong order). |
 | `doc/` | Datasheet, design notes, design review, the recorded replica sweep, plots. |
 
 ## Where the design leaves the plan
