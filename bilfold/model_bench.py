@@ -381,6 +381,10 @@ def inl_run():
     parameters = model.Parameters(sweep_v, fine, offsets * 1e-6, trim_code=mismatch.CODE)
     inl, dnl_values, missing = model.inl_dnl(parameters)
     levels, _ = dnl.transitions(vd, currents, offsets * 1e-6)
+    rows = [f"{code} {model_inl:.5f} {transistor_inl:.5f}" for code, model_inl, transistor_inl in
+            zip(range(1, 64), inl, measure.inl_endpoint(levels))]
+    (corner.directory / "inl_codes.txt").write_text("transition model_inl_lsb transistor_inl_lsb\n"
+                                                    + "\n".join(rows) + "\n")
     return {
         "inl_lsb": float(np.abs(inl).max()),
         "dnl_lsb": float(np.abs(dnl_values).max()),

@@ -50,6 +50,35 @@ def dnl_plot(root, output):
     finish(fig, axes, "code", "DNL (LSB)", "DNL from the fine crossings, folder extracted, calibrated trim", output)
 
 
+def worst_draw(draws):
+    """The draw whose model INL (second column) is largest in magnitude."""
+    return max(draws, key=lambda rows: float(np.abs(rows[:, 1]).max()))
+
+
+def inl_plot(root, output):
+    """The model's INL in every draw of the inl bench, with its worst draw's transistor reading,
+    and the transistor INL with nominal devices at each corner from the dnl bench."""
+    fig, axes = figure()
+    draws = [np.loadtxt(path, skiprows=1) for path in sorted((Path(root) / "inl").glob("typ_sample_*/inl_codes.txt"))]
+    if not draws:
+        raise measure.RecordError(f"no inl draw under {root}")
+    for rows in draws:
+        axes.plot(rows[:, 0], rows[:, 1], color="lightgrey", linewidth=0.6)
+    worst_rows = worst_draw(draws)
+    axes.plot(worst_rows[:, 0], worst_rows[:, 1], color="black", linewidth=1,
+              label=f"model, worst of {len(draws)} draws")
+    axes.plot(worst_rows[:, 0], worst_rows[:, 2], color="black", linestyle=":", linewidth=1,
+              label="transistors, same draw")
+    for corner in CORNERS:
+        path = Path(root) / "dnl" / corner / "dnl_codes.txt"
+        if path.is_file():
+            rows = np.loadtxt(path, skiprows=1)
+            axes.plot(rows[:, 0], measure.inl_endpoint(rows[:, 1]), linewidth=0.8, label=f"{corner}, nominal")
+    axes.axhline(1.0, color="grey", linewidth=0.8)
+    axes.axhline(-1.0, color="grey", linewidth=0.8)
+    finish(fig, axes, "transition", "INL (LSB)", "INL: model over mismatch draws at typical, transistors at each corner", output)
+
+
 def fold_plot(root, output):
     path = Path(root) / "dnl" / "typ" / "sweep.txt"
     columns = measure.read_wrdata(path)
@@ -112,7 +141,7 @@ def main(argv):
     root, folder = Path(argv[1]), Path(argv[2])
     folder.mkdir(parents=True, exist_ok=True)
     status = 0
-    for plot, name in ((dnl_plot, "dnl.png"), (fold_plot, "fine_signals.png"),
+    for plot, name in ((dnl_plot, "dnl.png"), (inl_plot, "inl.png"), (fold_plot, "fine_signals.png"),
                        (replica_plot, "replica_sweep.png"), (model_spectrum_plot, "model_spectrum.png")):
         try:
             plot(root, folder / name)

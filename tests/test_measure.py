@@ -117,7 +117,28 @@ def test_average_power():
 
 def test_plots_fail_without_their_runs(tmp_path):
     from bilfold import plots
-    for plot in (plots.dnl_plot, plots.replica_plot):
-        with pytest.raises(measure.RecordError, match="no .* run under"):
+    for plot in (plots.dnl_plot, plots.replica_plot, plots.inl_plot):
+        with pytest.raises(measure.RecordError, match="no .* (run|draw) under"):
             plot(tmp_path, tmp_path / "out.png")
     assert plots.main(["plots", str(tmp_path), str(tmp_path / "doc")]) == 1
+
+
+def test_inl_plot_draws_the_worst_draw(tmp_path):
+    from bilfold import plots
+    for number, scale in ((1, 0.5), (2, 1.5)):
+        folder = tmp_path / "inl" / f"typ_sample_{number}"
+        folder.mkdir(parents=True)
+        codes = np.arange(1, 64)
+        shape = scale * np.sin(codes / 10)
+        rows = "\n".join(f"{c} {m:.5f} {m * 0.9:.5f}" for c, m in zip(codes, shape))
+        (folder / "inl_codes.txt").write_text("transition model_inl_lsb transistor_inl_lsb\n" + rows + "\n")
+    plots.inl_plot(tmp_path, tmp_path / "inl.png")
+    assert (tmp_path / "inl.png").stat().st_size > 1000
+
+
+def test_worst_draw_either_order():
+    from bilfold import plots
+    small = np.array([[1, 0.2, 0.1], [2, -0.4, 0.0]])
+    large = np.array([[1, 0.1, 0.9], [2, -0.9, 0.0]])
+    assert plots.worst_draw([small, large]) is large
+    assert plots.worst_draw([large, small]) is large
