@@ -136,7 +136,7 @@ reading of the plan.
      - serious
      - Preamps biased from a constant-gm reference with bleed sources.
      - ``make crossed`` (``benches/crossed.toml``), recorded in the design notes, where
-       ff, 1.08 V, 110 C still gives 0.80 LSB of DNL at the fold ends (listed);
+       ff, 1.08 V, 110 C still gives 0.81 LSB of DNL at the fold ends (listed);
        ``calibration_code`` at every corner.
    * - 15
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
@@ -151,7 +151,9 @@ reading of the plan.
      - serious
      - nm2 units at 100 uA and 13 to 14 uA/LSB. Larger units and more current were tried and
        recorded. The per-channel trim of the plan is the fallback.
-     - ``folder_match`` (open, listed in ``signoff/pending``).
+     - ``folder_match``, 0.190 LSB over its 20 draws since the extraction's parallel units
+       were merged (0.226 over the draws before), so it meets 0.20 LSB by less than the
+       scatter of a 20-draw sigma.
    * - 17
      - The enlarged mirror misses 2.0 ns at slow_hot with a bin 59 input.
      - serious
@@ -183,7 +185,8 @@ reading of the plan.
      - serious
      - Fold current doubled and more, mirror pole relaxed toward 300 ps, contributors budgeted
        and measured apart.
-     - ``folder_match`` and ``preamp_match`` (open), ``make mismatch``.
+     - ``folder_match`` (met at 0.190 LSB), ``preamp_match`` (open, 0.186 LSB),
+       ``make mismatch``, the ``inl`` bench.
    * - R2
      - The settling bench let the folder settle during track, before its timer started.
      - serious
