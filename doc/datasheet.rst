@@ -444,6 +444,63 @@ converter's deck, and prints ``model_gap_db``, the difference between the model'
 its noise off on the record's own sampling instants and the record's SNDR, failing if the two
 searches found different trim codes. It has not been run on this tree.
 
+Logic
+-----
+
+The logic is checked in Icarus by ``benches/logic_bench.sv``, a self-checking testbench around
+a model of the front end written from the encoder's equations (Operation). It drives every code
+0 to 63 and the folds beyond both ends, coarse decisions that err by up to 8 LSB (which the
+synchronisation by c0 must correct exactly), one thermometer bubble at each of F1 to F15 (a
+wrong fine decision moves the code by one inside its fold), and inputs out of range (code
+clamped, ``under`` or ``over`` set). Each code is checked after the falling edge that brings it
+and before the one that replaces it, so a code a clock early or late fails. The trim search
+runs against a modelled replica with a bias delay of 0 to 4 clocks at every target code 0 to
+31: the final code must equal the target, ``done`` must rise on the 32nd falling edge after the
+later of reset release and ready, and the code must hold afterwards, with resets at every clock
+of a search and every order of ready and reset. ``benches/reset_test.sv`` starts with every
+input unknown, holds reset with the clock running, and samples the 14 output bits at both clock
+edges.
+
+The logic is implemented by ``bilfold/flow.py`` through the kit's stock OpenROAD flow for IHP
+SG13G2 (``flow/config.mk``, ``flow/constraint.sdc``), with Yosys reading the SystemVerilog
+through ``read_slang``, at 200 MHz. Timing is repaired at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell corners with a 5% derate early and late, and the routed block is
+timed again at each corner alone from the final database and its extracted parasitics. The
+comparator decisions are constrained from the rising clock edge into the falling-edge registers,
+and ``bias_ready`` is bounded into its synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Bench
+   * - checks made, failures
+     - 49,974, 0
+     - at least 1, none
+     - logic_bench
+   * - unknown outputs after reset (14 bits, 110 instants)
+     - 0
+     - none
+     - reset_test
+   * - cells, die
+     - 365 (45 registers), 148.25 x 148.25 um
+     -
+     - flow
+   * - route violations
+     - 0
+     - none
+     - flow
+   * - worst setup slack (slow corner)
+     - 0.412 ns
+     - 0 or more
+     - flow
+   * - worst hold slack (fast corner)
+     - 0.119 ns
+     - 0 or more
+     - flow
+
 Plots
 -----
 
