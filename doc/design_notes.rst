@@ -183,7 +183,9 @@ Parallel units of the extracted folder.
   of the matching bench F0 against its preamp went from 0.226 to 0.190 LSB, and the preamp and
   comparator rows, whose devices did not change, stayed at 0.186 and 0.073 LSB. The estimate
   of a sigma from 20 draws scatters by about 16%, so folder_match now meets its 0.20 LSB by a
-  margin smaller than that scatter.
+  margin smaller than that scatter. The merge runs ``signoff extract``, which refuses a layout
+  that does not match its schematic, so the folder's planted layout fault rebuilds only the
+  drawing (its build failed under ``make layout``, which is no catch).
 
 Path of the compiled logic.
   ngspice lower-cases the netlist, and with it the path in the co-simulation's arguments. In
