@@ -94,6 +94,18 @@ def track_deck(corner):
     ]) + "\n"
 
 
+def slow_track_tau(fit, values):
+    """Time constant of a track path too slow to settle within the track phase, taken as a
+    first-order approach to the stepped input over the fit window. A held difference that does
+    not move toward the input is no track path at all."""
+    target = TRACK_STEP / 2
+    first, last = target - values[0], target - values[-1]
+    if first == 0 or not 0 < last / first < 1:
+        raise measure.RecordError(f"the held difference does not move toward the step ({values[0]:.4f} V to "
+                                  f"{values[-1]:.4f} V against {target:.4f} V)")
+    return float((fit[-1] - fit[0]) / np.log(first / last))
+
+
 def track_figures(columns):
     """First-order track bandwidth in hertz, fitted to the held difference between the step and
     the hold edge as a + b exp(-t / tau), and the droop: the fraction of the held difference
@@ -113,7 +125,7 @@ def track_figures(columns):
             best = (error, tau, coefficients)
     _, tau, (final, swing) = best
     if not TAU_RANGE[0] < tau < TAU_RANGE[1] or swing * TRACK_STEP > 0 or abs(swing) < 0.02 * TRACK_STEP:
-        raise measure.RecordError(f"the held difference does not follow the step (time constant {tau * 1e12:.0f} ps)")
+        tau = slow_track_tau(fit, values)
     start, end = HOLD_EDGE + 0.4e-9, HOLD_EDGE + HALF_PERIOD - 0.1e-9
     window = (time >= start) & (time <= end)
     held = np.interp(start, time, difference)

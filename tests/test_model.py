@@ -320,6 +320,12 @@ def test_track_bandwidth_of_a_known_exponential(tau):
     assert droop == pytest.approx(0.002, rel=0.05)
 
 
+@pytest.mark.parametrize("tau", [80e-9, 400e-9])
+def test_track_bandwidth_of_a_switch_too_slow_to_settle(tau):
+    bandwidth, _ = model_bench.track_figures(track_columns(tau))
+    assert bandwidth == pytest.approx(1 / (2 * np.pi * tau), rel=0.05)
+
+
 def test_track_figures_fail_on_a_held_input_that_does_not_follow():
     columns = track_columns(0.15e-9)
     still = dict(columns, **{"v(outp)": np.full_like(columns["time"], 0.9), "v(outn)": np.full_like(columns["time"], 0.8)})
