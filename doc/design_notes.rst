@@ -839,5 +839,11 @@ kT/C from .noise.
 Planted fault in the model's benches.
   ``tests/faults/bootstrap_bottom_plate.patch`` ties both bootstrap capacitors' bottom plates
   to vss. On a patched copy the model bench gave a track bandwidth of 51 MHz and an SNDR of
-  31.4 dB at typ, and 13 MHz and 20.3 dB at slow_hot (``signoff sim``, slow_cold and fast_cold
-  not run), against 33 dB.
+  31.4 dB at typ, and 13 MHz and 20.3 dB at slow_hot (``signoff sim``), against 33 dB. In the
+  first CI run with the fault the sign-off did not count it as caught: at slow_cold the switch
+  barely moved the held difference within the track phase (from -7.7 to -5.0 mV toward
+  +100 mV), the fit's time constant ran to its 50 ns bound, and the bench refused the run, and
+  an error is no catch. A track path too slow to settle within the track phase is now timed as
+  a first-order approach to the stepped input over the same window (71 ns there, 2.05 MHz),
+  and only a held difference that does not move toward the input fails the run. The patched
+  copy then gave 5.9 dB at slow_cold; fast_cold still gives 34.9 dB.
