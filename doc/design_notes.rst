@@ -844,6 +844,6 @@ Planted fault in the model's benches.
   barely moved the held difference within the track phase (from -7.7 to -5.0 mV toward
   +100 mV), the fit's time constant ran to its 50 ns bound, and the bench refused the run, and
   an error is no catch. A track path too slow to settle within the track phase is now timed as
-  a first-order approach to the stepped input over the same window (71 ns there, 2.05 MHz),
+  a first-order approach to the stepped input over the same window (78 ns there, 2.05 MHz),
   and only a held difference that does not move toward the input fails the run. The patched
   copy then gave 5.9 dB at slow_cold; fast_cold still gives 34.9 dB.
