@@ -123,7 +123,7 @@ Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sine` | The converter's main job: the whole converter from reset, calibration, then 128 samples of a -0.5 dBFS sine in bin 5 at the typical corner. It prints SNDR and power and writes the spectrum to `build/sine/sine_spectrum.png`. |
+| `make sine` | The converter's main job: the whole converter from reset, calibration, then 128 samples of a -0.5 dBFS sine in bin 5 at the typical corner. It prints SNDR and power, and the model's SNDR on the same samples with its gap to the transistors, and writes the spectrum to `build/sine/sine_spectrum.png`. |
 | `make check` | The tests: builds the logic, the generated netlists and the folder's layout, runs the unit tests of the measurement code, runs `signoff run signoff/folder.toml` (the drawn folder: DRC, LVS, its own row and its layout fault) and `signoff run signoff/bilfold.toml` whole, and prints `signoff/pending`. CI (`.ci/run`) runs exactly this. |
 
 Other targets, none of them in CI:
@@ -135,7 +135,7 @@ Other targets, none of them in CI:
 | `make calibration-draws` | The calibration bench over 8 fixed-seed draws at slow_cold, recorded in `doc/calibration_draws.txt`. |
 | `make crossed` | Every block's shortest bench and the dnl and calibration benches at the crossed corners of `benches/crossed.toml` (ff at 1.08 V and 110 C, ss at 1.32 V and 0 C, tt with the passives at wcs and at bcs). |
 | `make replica-sweep` | The replica against every trim code at the four corners, recorded in `doc/replica_sweep.txt`. |
-| `make layout` | Draws the folder with `layout/folder.py` into `build/layout/folder.gds` (no GDS is committed). |
+| `make layout` | Draws the folder with `layout/folder.py` into `build/layout/folder.gds` (no GDS is committed), and writes its extraction with each array's parallel units merged into `build/layout/folder_merged.spice`, which the benches simulate. |
 | `make flow` | The logic through the kit's stock OpenROAD flow into `build/flow`, with the route violations and the worst setup and hold slack of the slow and fast corners. |
 
 `python3 -m bilfold.plots RUN/spec doc` redraws the datasheet's plots from a sign-off run
