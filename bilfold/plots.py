@@ -58,7 +58,7 @@ def worst_draw(draws):
 def inl_plot(root, output):
     """The model's INL in every draw of the inl bench, with its worst draw's transistor reading,
     and the transistor INL with nominal devices at each corner from the dnl bench."""
-    fig, axes = figure()
+    fig, axes = figure(height=4)
     draws = [np.loadtxt(path, skiprows=1) for path in sorted((Path(root) / "inl").glob("typ_sample_*/inl_codes.txt"))]
     if not draws:
         raise measure.RecordError(f"no inl draw under {root}")
@@ -66,17 +66,18 @@ def inl_plot(root, output):
         axes.plot(rows[:, 0], rows[:, 1], color="lightgrey", linewidth=0.6)
     worst_rows = worst_draw(draws)
     axes.plot(worst_rows[:, 0], worst_rows[:, 1], color="black", linewidth=1,
-              label=f"model, worst of {len(draws)} draws")
+              label=f"model, worst of {len(draws)}")
     axes.plot(worst_rows[:, 0], worst_rows[:, 2], color="black", linestyle=":", linewidth=1,
-              label="transistors, same draw")
+              label="transistors, same")
     for corner in CORNERS:
         path = Path(root) / "dnl" / corner / "dnl_codes.txt"
         if path.is_file():
             rows = np.loadtxt(path, skiprows=1)
-            axes.plot(rows[:, 0], measure.inl_endpoint(rows[:, 1]), linewidth=0.8, label=f"{corner}, nominal")
+            axes.plot(rows[:, 0], measure.inl_endpoint(rows[:, 1]), linewidth=0.8, label=corner)
     axes.axhline(1.0, color="grey", linewidth=0.8)
     axes.axhline(-1.0, color="grey", linewidth=0.8)
-    finish(fig, axes, "transition", "INL (LSB)", "INL: model over mismatch draws at typical, transistors at each corner", output)
+    axes.set_ylim(-2.2, 2.2)
+    finish(fig, axes, "transition", "INL (LSB)", "INL: mismatch draws at typ, nominal at each corner", output)
 
 
 def fold_plot(root, output):
