@@ -22,13 +22,12 @@ clk --50 ohm--> clock_generator --> sampling phases, comparator strobe, digital 
 ## Results
 
 Every figure below comes from ngspice 45 on transistors, with the folder simulated from its
-extracted layout (KLayout drawing, Magic extraction of capacitance through `signoff`) and
-every other block from its schematic with junction areas and estimated wire loads. Unless a
-row names another run, the figures are from the whole `signoff run` of `make check` on a
-clean clone (the final CI run, on commit 00673ca: SIGNOFF PASS for the folder, SIGNOFF OPEN
-for the converter). The rows of the Python model (`bilfold/model.py`) come from `signoff sim`
-runs of its benches on this tree, not yet from a CI run; its parameters come from block runs
-at the same corner, on transistors with the folder extracted. The limits are the
+extracted layout (KLayout drawing, Magic extraction of capacitance through `signoff`, parallel
+units merged) and every other block from its schematic with junction areas and estimated wire
+loads, or from the Python model where a row says so, whose parameters come from block runs at
+the same corner in the same bench. Unless a row names another run, the figures are from the
+whole `signoff run` of `make check` on a clean clone (the final CI run, on commit 753a0e5:
+SIGNOFF PASS for the folder, SIGNOFF OPEN for the converter). The limits are the
 specification's (`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
@@ -38,7 +37,7 @@ specification's (`signoff/bilfold.limits.toml`), except the rows marked as the p
 | Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
 | Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
 | Trim code found in the ramp deck | | 19 | 7 | 19 | 23 | `ramp` |
-| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.040 | 0.040 | `ramp` |
+| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.039 | 0.040 | `ramp` |
 | DNL, codes 1 to 62 | 0.7 LSB | 0.044 | 0.143 | 0.047 | 0.054 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
 | Smallest fine slope at a crossing | | 13.0 | 7.3 | 11.8 | 17.1 uA/LSB | `dnl` |
@@ -55,12 +54,15 @@ specification's (`signoff/bilfold.limits.toml`), except the rows marked as the p
 | Folder settling, extracted, bin 59 | 2.0 ns | 2.49 | 4.29 | 2.79 | 2.24 | `folder_extracted` (open) |
 | Folder settling, schematic, same run | 1.6 ns (plan) | 2.38 | 4.13 | 2.67 | 2.17 | `folder_extracted` |
 | Crossing shift, extracted against schematic | 0.25 LSB | 0.057 | 0.262 | 0.098 | 0.021 | `folder_extracted` (open at slow_hot) |
-| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.1 | | | | `sine`, whole converter with its logic |
+| SNDR, 128 samples, bin 5 | 33 dB at typ | 37.2 | | | | `sine`, whole converter with its logic |
 | Power at 200 MS/s | 16 mW at typ | 14.78 | | | | `sine` |
-| SNDR, model with noise, 128 samples, bin 59 | 33 dB | 37.3 | 36.7 | not run | not run | `model` |
-| SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | not run | not run | `model` |
-| Model against transistors, noise off, bin 5 | 1.5 dB at typ | not run | | | | `sine` |
-| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.82 (open) | | | | `inl`, 0.66 to 1.82 LSB, 8 draws over |
+| SNDR, model with noise, 128 samples, bin 59 | 33 dB | 37.3 | 36.7 | 37.7 | 37.2 | `model` |
+| SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | 50.4 | 46.7 | `model` |
+| Model against transistors, noise off, bin 5 | 1.5 dB at typ | 0.06 | | | | `sine` (model 37.16 dB, transistors 37.21 dB) |
+| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.69 (open) | | | | `inl`, 0.56 to 1.69 LSB, 7 draws over |
+| Logic bench: checks, failures | 1 at least, 0 | 49,974, 0 | | | | `logic_bench`, Icarus |
+| Outputs unknown after reset | 0 | 0 | | | | `reset_test`, Icarus |
+| Route violations; setup and hold slack | 0; 0 ns at least | 0; 0.412 ns (slow); 0.119 ns (fast) | | | | `flow`, OpenROAD |
 
 Mismatch at typical (project's own rows): the `matching` bench over 20 fixed-seed draws, sigma
 against the plan's matching budget, and the `calibration` bench over 8 draws:
@@ -68,7 +70,7 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 | Row | Limit | Final CI run | Earlier runs | First cut |
 |---|---|---|---|---|
 | Preamp 32 crossing, input referred | 0.12 LSB | 0.186 (open) | 0.186, 0.137, 0.188 | 0.197 |
-| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.226 (open) | 0.226, 0.244, 0.254, 0.338 | 0.643 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.190 (draws of the merged extraction) | 0.226, 0.244, 0.254, 0.338 | 0.643 |
 | Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073, 0.076 | 15 of 20 draws unresolved |
 | Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.948 to 1.013 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
 | Calibrated range over 8 draws at slow_cold, `make calibration-draws` | 0.9 to 1.1 | not run on this tree | 0.930 to 1.032, every draw ready; 0.917 to 1.026 in 6 draws, 2 never ready | |
@@ -76,7 +78,10 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 
 The draws of each run are other draws of the same fine path whenever a block that the bench
 holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
-scatter. The folder settling bench leads each hold edge by the track-and-hold's aperture
+scatter. Merging the extraction's parallel units gave the folder's devices new random numbers
+(one draw for each merged array in place of one for each unit), so F0 against its preamp moved
+from 0.226 to 0.190 LSB on draws that are statistically the same, and meets its 0.20 LSB by
+less than the scatter of a 20-draw sigma. The folder settling bench leads each hold edge by the track-and-hold's aperture
 delay, which it measures first in a run of the front end alone, judges each output against
 its response to the input held at each instant, and times it to the end of the hold; the
 2.45 to 2.50 ns of earlier runs were read at the strobe as a cut-off. At slow_hot the folder
@@ -92,8 +97,7 @@ The logic's rows come from OpenROAD, not from ngspice. `python3 -m bilfold.flow`
 reading the SystemVerilog through `read_slang`, timing repair at the flow's slow and fast
 Liberty corners and a 5% derate, early and late. The routed block is then timed again in one
 session for each corner, from the final database and the flow's extracted parasitics. The
-figures are from `signoff sim signoff/bilfold.toml flow --corner typ` on this tree, not from
-the final CI run:
+figures are from the final CI run:
 
 | Row | Limit | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Worst |
 |---|---|---|---|---|
@@ -105,8 +109,9 @@ The block has 365 cells (45 registers) on a die of 148.25 x 148.25 um, and the f
 under 2 minutes on two threads.
 
 Outside CI, `make crossed` ran the block benches, the folder settling, dnl and calibration
-benches at four crossed corners; the dnl bench gives 0.80 LSB at the fold ends at ff, 1.08 V,
-110 C, and every other figure holds there (`doc/design_notes.rst`, Crossed corners). The
+benches at four crossed corners on this tree; the dnl bench gives 0.81 LSB at the fold ends at
+ff, 1.08 V, 110 C, the folder misses its settling there as at every corner, and every other
+figure holds there (`doc/design_notes.rst`, Crossed corners). The
 drawn folder passes DRC and LVS in `signoff run signoff/folder.toml` (128 x 98.7 um).
 
 The model's INL over 20 draws misses its limit and is listed in `signoff/pending`. Rows
@@ -152,34 +157,36 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
-The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 63.9
-minutes, against the limit of 60. From its 26th to its 46th minute one more ngspice process
-(the cut deck for the stop below) ran beside it, while it had up to eight of its own. Its
-whole-converter ramps (963 ns) at typ, slow_hot and slow_cold took 29.1, 26.7 and 28.4
-minutes and the sine (1103 ns) 34.9 minutes, with the other benches sharing the 8 cores, so
-the aim of 20 minutes for each whole-converter transient on one core is not met. The ramp at
-fast_cold stopped with a time step too small at 770.3 ns, after 20.3 minutes, and ran through
-at trtol 3 in another 37.0 minutes; that retry set the length of the run. The sine started
-17 minutes into the run, after the dnl, calibration and folder settling benches. The folder
-settling bench took about 10 minutes a corner, the dnl bench 5 and the calibration bench 5
-to 6, the matching draws about a minute each, and the planted fault about 6 minutes.
+The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, timed with
+`/usr/bin/time`) took 57.9 minutes and 305 CPU-minutes (18,177 s user, 117 s system), against
+the 60 minutes of the plan's limit, the 45 minutes and 250 CPU-minutes aimed for, and the
+about 200 CPU-minutes that a machine with 2 cores holds in CI's 120 minutes. On such a machine
+this CI would run out of time (listed in `signoff/pending`). No deck stopped, and no deck is
+run again: the decks with the logic integrate with a damped trapezoidal rule (xmu 0.49), and a
+stopped transient fails its bench.
 
-The model bench, run alone with `signoff sim` while three other simulations shared the 8
-cores, took 6.0 minutes at typ and 5.8 at slow_hot, of which the trim search takes about 3 and
-the fine path's sweep and settling deck about 2. In the sine bench it runs in a second process
-beside the whole converter's deck, so the sine takes no longer. Its planted fault reruns it at
-every corner. The inl bench took 21.3 minutes for 20 draws run two at a time, about 2.1 minutes
-of one core a draw (sweep about 1.2, offsets about 0.7).
+`signoff` queues the runs in the order of the locked rows, so the sine comes after the ramps,
+the dnl bench, the 20 inl draws, the calibration, folder settling and model benches, and the
+planted faults start only once every row has run. In this run the four ramps (948 ns) took 20.4
+to 21.8 minutes each beside seven other simulations, the inl draws 1.6 to 2.4 minutes each,
+the calibration bench about 3 minutes a corner and 2 a draw, the folder settling bench 8.6 to
+8.9 minutes a corner, the model bench 4.8 to 5.1, the flow 2.1 and the matching draws about
+a minute each. The sine (1088 ns) started 25.5 minutes into the run and ran alone from the
+34th minute until the rows ended at 52 minutes, and the three planted faults then took 9
+minutes (the model bench and the dnl bench again at four corners). Run alone with `signoff
+sim` on this tree beside four other simulations, the sine took 23.7 minutes (28.5 CPU-minutes
+with the model's block runs beside it) and the ramp at slow_cold 19.4 minutes, so each
+whole-converter transient now takes about 20 minutes of one core, at the aim.
 
-The records start at the 90th clock edge, since the search ends 414 to 424 ns after the
-supply ramp at the slow corners. The extracted folder made each transient slower than the
-schematic with estimated wire loads (about 25 minutes for a 1388 ns ramp before the folder
-was drawn). A deck with the logic that stops with a time step too small is run again at
-trtol 3 and then 1, and each stopped log is kept. The stop at slow_hot in the run before,
-where sixteen latches with exactly equal inputs resolved together after ready, is cured by
-a 0.05 fF tilt in each comparator's latch. The stop at fast_cold was reproduced alone by the
-same deck cut at 772 ns; there every latch of the twenty comparators was rising 60 to 70 mV
-above the supply with the strobe's edge, and its cause is not found (see the design notes).
+Three changes brought the converter's decks down. The stop at fast_cold, which had been run
+again at trtol 3 (37 minutes more), is cured. The extracted folder is simulated with its
+parallel units merged (52 devices in place of 248), which took the cut ramp deck from 458 s to
+285 s with the same time points. The trim search decks end 450 ns after the supply ramp in
+place of 700 ns, and the calibration draws run on the short supply ramp. The records start at
+the 87th clock edge, two clocks after the latest end of calibration (slow_cold). The profile
+of the ramp deck at typical cut at 300 ns (`rusage all`) is 4728 time points, 899 of them
+rejected, and 19,807 Newton iterations, about 70 accepted points a clock, most of them within
+1 ns of the two clock edges.
 
 ## Layout of the project
 
