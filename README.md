@@ -171,9 +171,9 @@ planted faults start only once every row has run. In this run the four ramps (94
 to 21.8 minutes each beside seven other simulations, the inl draws 1.6 to 2.4 minutes each,
 the calibration bench about 3 minutes a corner and 2 a draw, the folder settling bench 8.6 to
 8.9 minutes a corner, the model bench 4.8 to 5.1, the flow 2.1 and the matching draws about
-a minute each. The sine (1088 ns) started 25.5 minutes into the run and ran alone from the
-34th minute until the rows ended at 52 minutes, and the three planted faults then took 9
-minutes (the model bench and the dnl bench again at four corners). Run alone with `signoff
+a minute each. The sine (1088 ns) started 25.5 minutes into the converter's sign-off, ran
+alone from its 34th minute until the rows ended at its 48th, and the three planted faults then
+took 9 minutes (the model bench and the dnl bench again at four corners). Run alone with `signoff
 sim` on this tree beside four other simulations, the sine took 23.7 minutes (28.5 CPU-minutes
 with the model's block runs beside it) and the ramp at slow_cold 19.4 minutes, so each
 whole-converter transient now takes about 20 minutes of one core, at the aim.
