@@ -142,9 +142,11 @@ reading of the plan.
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
      - serious
      - The bias raises ready once the supply stops rising, the search ends 414 to 424 ns
-       after a 100 ns ramp at the slow corners, and the records start at the 90th clock
-       edge. Matching draws are short block runs. The final CI run took 63.9 minutes, of
-       which a retried ramp at fast_cold (a time step too small) took 57 (open, listed).
+       after a 100 ns ramp at the slow corners, and the records start at the 87th clock
+       edge. Matching draws are short block runs. The time-step stop is cured (xmu 0.49) and
+       no deck is run again, and the extracted folder is simulated with its parallel units
+       merged. The final CI run took 57.9 minutes and 305 CPU-minutes on 8 cores (open
+       against 45 minutes and 250 CPU-minutes, listed).
      - The README's measured CI time.
    * - 16
      - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).
@@ -178,7 +180,9 @@ reading of the plan.
    * - 20
      - The CI budget did not close with the long decks and the planned draws.
      - serious
-     - Short draws, shorter records, long decks first.
+     - Short draws, shorter records and search decks, the merged extraction. The sign-off
+       queues runs in the order of the locked rows, so the long decks cannot be put first, and
+       the sine starts about 25 minutes into the run.
      - The README's measured CI time.
    * - R1
      - The interpolator mirror cannot meet a 100 ps pole and a 0.2 LSB static error at once.
