@@ -110,7 +110,7 @@ Performance
 -----------
 
 Converter figures, whole converter or fine path on transistors (the final CI run, commit
-00673ca; the folder from its extracted layout):
+753a0e5; the folder from its extracted layout):
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ Converter figures, whole converter or fine path on transistors (the final CI run
      - Bench
    * - SNDR
      - 128 samples, bin 5, -0.5 dBFS
-     - 37.1 dB
+     - 37.2 dB
      - 
      - 
      - 
@@ -308,8 +308,9 @@ the ready delay's sink and the comparator's latch tilt were changed):
 
 Over 20 fixed-seed draws at typical (bench ``matching``, the final CI run), the comparator's
 random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 32 has a
-sigma of 0.186 LSB and that of F0 against its preamp 0.226 LSB, against 0.12 and 0.20 LSB in
-the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.244 to 0.338 LSB.
+sigma of 0.186 LSB and that of F0 against its preamp 0.190 LSB, against 0.12 and 0.20 LSB in
+the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.226 to 0.338 LSB
+(the folder's draws changed when the extraction's parallel units were merged).
 Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target, and within
 0.930 to 1.032 over 8 draws at slow_cold on the tree before the last bias change (``make
 calibration-draws``, ``doc/calibration_draws.txt``). Twenty draws of ``make mismatch``
@@ -397,8 +398,7 @@ sees. What the fit leaves at the channels within 2 LSB of their crossing,
 not in the model; as an uncorrelated error it would take about 0.2 and
 0.6 dB off the SNDR.
 
-Model figures (``signoff sim`` runs of bench ``model`` on this tree; slow_cold and fast_cold were
-not run):
+Model figures (bench ``model``, the final CI run):
 
 .. list-table::
    :header-rows: 1
@@ -407,42 +407,69 @@ not run):
      - Condition
      - typ
      - slow_hot
+     - slow_cold
+     - fast_cold
      - Limit
    * - SNDR
      - 128 samples, bin 59, -0.5 dBFS, with noise
      - 37.3 dB
      - 36.7 dB
+     - 37.7 dB
+     - 37.2 dB
      - 33 dB or more
    * - SFDR
      - same record
      - 49.0 dB
      - 46.2 dB
+     - 50.4 dB
+     - 46.7 dB
      - 45 dB or more (stretch)
    * - SNDR with the noise off
      - same record
      - 37.2 dB
      - 36.7 dB
+     - 37.7 dB
+     - 37.2 dB
      -
    * - INL, DNL with nominal devices
      - static sweep through the model
      - 0.052, 0.040 LSB
      - 0.252, 0.140 LSB
+     - 0.056, 0.050 LSB
+     - 0.063, 0.050 LSB
+     -
+   * - trim code, track bandwidth
+     - model's block runs
+     - 19, 1067 MHz
+     - 7, 673 MHz
+     - 21, 755 MHz
+     - 24, 1277 MHz
+     -
+   * - kT/C, comparator noise
+     - .noise estimates
+     - 0.008, 0.012 LSB
+     - 0.009, 0.017 LSB
+     - 0.007, 0.008 LSB
+     - 0.008, 0.012 LSB
      -
 
 The ``inl`` bench runs one fixed-seed mismatch draw at typical: the fine path's sweep at trim
 code 16 and the sixteen comparators' offsets from a +/-6 uA ramp, then the model's INL, the
 worst of transitions 1 to 63 against the line through the first and the last. The encoder
 counts ones, so a crossing that passes its neighbour narrows a code rather than losing it.
-Over 20 draws (``signoff sim`` of the ``inl`` bench) the model's INL is 0.66 to 1.82 LSB
-against the specification's 1.0, with 8 draws over and draw 13 the worst, a DNL of 0.47 to
-0.99 LSB and no missing code. The transistor-level reading of the same sweeps and offsets
-gives 0.66 to 1.82 LSB. The preamp crossings and the interpolator mirror's offsets set it,
+Over the 20 draws of the final CI run the model's INL is 0.56 to 1.69 LSB against the
+specification's 1.0, with 7 draws over and draw 9 the worst, a DNL of 0.40 to 1.0 LSB, and one
+code missing in draw 13. The transistor-level reading of the same sweeps and offsets gives
+0.56 to 1.69 LSB. Over the draws of the extraction before its parallel units were merged (a
+``signoff sim`` run) the model gave 0.66 to 1.82 LSB. The preamp crossings and the interpolator mirror's offsets set it,
 and the per-channel offset trim of the plan is not built.
 
 The ``sine`` bench starts the model's block runs in a second process beside the whole
 converter's deck, and prints ``model_gap_db``, the difference between the model's SNDR with
 its noise off on the record's own sampling instants and the record's SNDR, failing if the two
-searches found different trim codes. It has not been run on this tree.
+searches found different trim codes. In the final CI run the model gave 37.16 dB on the
+record's instants against the transistors' 37.21 dB, a gap of 0.06 dB against the 1.5 dB
+allowed, both at trim code 19.
 
 Logic
 -----
@@ -506,7 +533,7 @@ Plots
 
 The plots are drawn by ``python3 -m bilfold.plots`` and, for the spectrum, by ``python3 -m
 bilfold.spectrum``, from the run of the bench named in each caption. The spectrum, fine
-signals and DNL come from the final CI run (commit 00673ca, the folder from its extracted
+signals, DNL and INL come from the final CI run (commit 753a0e5, the folder from its extracted
 layout), and the replica sweep from ``make replica-sweep`` (schematic, since the replica holds
 no drawn block). The layout is drawn by ``layout/folder.py``.
 
@@ -519,6 +546,12 @@ no drawn block). The layout is drawn by ``layout/folder.py``.
 
    Spectrum of the model's 128 samples in bin 59 at -0.5 dBFS with its noise, typical corner
    (bench ``model``, a ``signoff sim`` run on this tree, drawn by ``python3 -m bilfold.plots``).
+
+.. figure:: inl.png
+
+   INL of transitions 1 to 63: the model in each of the 20 mismatch draws at typical, its worst
+   draw with the transistor-level reading of the same sweep, and the transistors with nominal
+   devices at the four corners (benches ``inl`` and ``dnl``).
 
 .. figure:: fine_signals.png
 
