@@ -545,7 +545,7 @@ no drawn block). The layout is drawn by ``layout/folder.py``.
 .. figure:: model_spectrum.png
 
    Spectrum of the model's 128 samples in bin 59 at -0.5 dBFS with its noise, typical corner
-   (bench ``model``, a ``signoff sim`` run on this tree, drawn by ``python3 -m bilfold.plots``).
+   (bench ``model``, the final CI run, drawn by ``python3 -m bilfold.plots``).
 
 .. figure:: inl.png
 
