@@ -144,8 +144,8 @@ Time step too small at fast_cold during the record.
   against 4813 (956) and 20,099 with 0.5, with the same waveforms. Every deck with the logic
   now integrates with xmu 0.49, and the runner's retry at a lower trtol is gone, so a deck
   that stops fails its bench. In the final CI run (commit 753a0e5) no deck stopped, and the
-  ramp, sine and dnl figures are those of the run before to the printed digit, except the
-  sine's 37.21 dB against 37.1 dB.
+  ramp and dnl figures are those of the run before (tap errors within 0.001 LSB), and the
+  sine gives 37.21 dB against 37.1 dB.
 
 Operating point of the stability bench at slow_cold.
   Since the constant-gm reference was added, the stability bench's operating point at
