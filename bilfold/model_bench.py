@@ -196,7 +196,7 @@ def settle_deck(corner, code):
 
 def settle_residual(columns, parameters, slope):
     """First-order memory of the fine signals at the strobe, fitted over the record's samples
-    after the lead with F the DC sweep's transfer and x the held input:
+    after the first LEAD_SAMPLES, with F the DC sweep's transfer and x the held input:
     I(strobe) - F(x) = residual (F(previous x) - F(x)) - lag F'(x) dx/dt - offset F'(x).
     The lag is a shift of the sampling instant and the offset the sweep's own lag, neither of
     which a figure of a coherent record sees, so the model leaves both out; they are fitted so
