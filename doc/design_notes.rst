@@ -168,6 +168,21 @@ Operating point of the stability bench at slow_cold.
   the latch and delay nodes that have no DC path while the bias is dead (sense, ready_delay,
   hold_mid) were not tried.
 
+Cost of the sign-off run.
+  The CI run on commit 00673ca took 63.9 minutes on 8 cores, 37 of them in a ramp run again at
+  trtol 3, and a run of the same tree beside other simulations 489 CPU-minutes. Three changes
+  were made against the aim of 45 minutes and 250 CPU-minutes. The time-step stop was cured
+  (xmu 0.49, below), so no deck runs twice. The extracted folder is simulated with its parallel
+  units merged (below), which cut device time by about 38%. The trim-search decks end 250 ns
+  sooner, the calibration draws use the 100 ns supply ramp, and the records start three clocks
+  sooner. With the model, inl, logic and flow benches added, the final CI run (commit 753a0e5)
+  took 57.9 minutes and 305 CPU-minutes. The sign-off queues runs in the order of the locked
+  rows, so the sine starts after the 20 inl draws and the calibration, settling and model
+  benches, about 25 minutes in, and ran alone for its last 14 minutes; the planted faults run
+  after every row (9 minutes). A machine with 2 cores would need about 150 minutes for this
+  run. The next costs to cut are the inl draws (about 2 minutes each), the settling bench's
+  400 ns start-up at 100 ps steps, and the faults' model and dnl benches.
+
 Parallel units of the extracted folder.
   Magic writes each unit of an array as a transistor of its own, so the extracted folder held
   248 devices where its schematic has 74 instances (the 35 summing-source units a side, the
