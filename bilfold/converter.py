@@ -18,7 +18,6 @@ SHARED = "benches/converter.inc"
 SINE_BIN = 5
 MODEL_FOLDER = "model"
 MODEL_PARAMETERS = "model_parameters.npz"
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def deck(corner, bench):
@@ -32,12 +31,6 @@ def deck(corner, bench):
     return "\n".join([lines[0], corner.includes()] + body) + "\n"
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise measure.RecordError(f"{text} is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def sine_input(text):
     """Differential peak amplitude and frequency of the sine deck's vinp and vinn sources."""
@@ -46,7 +39,7 @@ def sine_input(text):
         found = re.findall(rf"^{side}\s+\S+\s+0\s+sin\(\s*(\S+)\s+(\S+)\s+(\S+)\s*\)", text, re.MULTILINE | re.IGNORECASE)
         if len(found) != 1:
             raise measure.RecordError(f"the sine deck has no single sine source {side}")
-        sources[side] = [spice_number(word) for word in found[0]]
+        sources[side] = [measure.spice_number(word) for word in found[0]]
     (_, positive, frequency), (_, negative, other) = sources["vinp"], sources["vinn"]
     if frequency != other or positive != -negative:
         raise measure.RecordError("the sine deck's two sources are not one differential sine")

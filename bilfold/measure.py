@@ -1,5 +1,6 @@
 """Figures from simulation records: codes, ramp steps, DNL, SNDR and power."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +9,17 @@ import numpy as np
 
 class RecordError(ValueError):
     """A simulation record that is missing, garbled or too short to judge."""
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix; letters after the suffix (a unit) are ignored."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise RecordError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def read_wrdata(path, names=None):

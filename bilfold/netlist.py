@@ -9,24 +9,14 @@ units' sum, and the capacitance lines are kept as they are.
 
 usage: python3 -m bilfold.netlist EXTRACTED MERGED"""
 
-import re
 import sys
 from pathlib import Path
 
-from bilfold.measure import RecordError
+from bilfold.measure import RecordError, spice_number
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTIONS = ("ad", "as", "pd", "ps")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
-
-def value(text):
-    """A SPICE number with its scale suffix."""
-    match = NUMBER.match(text.strip())
-    if not match or match.group(2).lower() not in SCALE:
-        raise RecordError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def joined_lines(text):
@@ -67,8 +57,8 @@ def merge_parallel(text):
         sizes = tuple(sorted((key, text) for key, text in parameters.items() if key not in JUNCTIONS + ("m",)))
         first, second = sorted((drain, source))
         key = (first, second, gate, bulk, model, sizes)
-        count = value(parameters.get("m", "1"))
-        areas = {key_name: value(parameters.get(key_name, "0")) * count for key_name in JUNCTIONS}
+        count = spice_number(parameters.get("m", "1"))
+        areas = {key_name: spice_number(parameters.get(key_name, "0")) * count for key_name in JUNCTIONS}
         if drain != first:
             areas = {"ad": areas["as"], "as": areas["ad"], "pd": areas["ps"], "ps": areas["pd"]}
         if key not in groups:

@@ -217,8 +217,8 @@ def test_sine_input_of_a_garbled_deck_fails():
         converter.sine_input("vinp a 0 sin(0.8 0.1888 7.8125meg)\n")
     with pytest.raises(measure.RecordError):
         converter.sine_input("vinp a 0 sin(0.8 0.1888 7.8125meg)\nvinn b 0 sin(0.8 0.1888 7.8125meg)\n")
-    assert converter.spice_number("7.8125meg") == pytest.approx(7.8125e6)
-    assert converter.spice_number("2.5n") == pytest.approx(2.5e-9)
+    assert measure.spice_number("7.8125meg") == pytest.approx(7.8125e6)
+    assert measure.spice_number("2.5n") == pytest.approx(2.5e-9)
 
 
 def test_parameters_reject_garbled_values():
