@@ -165,6 +165,12 @@ this CI would run out of time (listed in `signoff/pending`). No deck stopped, an
 run again: the decks with the logic integrate with a damped trapezoidal rule (xmu 0.49), and a
 stopped transient fails its bench.
 
+A second whole run, on a clean clone of commit 63617c0 (after which only documents, pending
+text and the sharing of one number reader changed), had its rows done after 41.7 minutes of
+the converter's sign-off (25 of 29 items, the same four open) on a quieter machine, with the
+ramps at 16.8 to 17.8 minutes; its planted faults were still running when this was written,
+so its total time and verdict are not given here.
+
 `signoff` queues the runs in the order of the locked rows, so the sine comes after the ramps,
 the dnl bench, the 20 inl draws, the calibration, folder settling and model benches, and the
 planted faults start only once every row has run. In this run the four ramps (948 ns) took 20.4
