@@ -27,11 +27,12 @@ cells/%.spice: cells/%.py
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then the whole sign-off; the list of what is still open is printed either way
+# unit tests, then the whole sign-off of each configuration; the list of what is still open is printed either way
 check: test
 	signoff run -j $$(nproc) signoff/folder.toml; folder=$$?; \
 	signoff run -j $$(nproc) signoff/bilfold.toml; status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; [ $$folder -eq 0 ] && [ $$status -eq 0 ]
+	signoff run -j $$(nproc) signoff/held_trim.toml; held=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; [ $$folder -eq 0 ] && [ $$status -eq 0 ] && [ $$held -eq 0 ]
 
 # the converter's main job: a sine record at the typical corner, its SNDR, power and spectrum
 sine: deps all

@@ -17,10 +17,10 @@ FOLD_SPACING = 0.2
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5)]
 
 
-def calibration_deck(corner, ramp=RAMP):
+def calibration_deck(corner, ramp=RAMP, temperature=None):
     """The trim search in a transient, with the supply rising from 0 over ramp and reset
-    released at 200 ns, before the bias can be ready. The references come from the bench and
-    stand from the start."""
+    released at 200 ns, before the bias can be ready, at the corner's temperature or the one
+    given (C). The references come from the bench and stand from the start."""
     sources = [
         f"vdd vdd 0 pwl(0 0 {ramp} {{vdd}})",
         "vrt vrt 0 1.05",
@@ -31,6 +31,7 @@ def calibration_deck(corner, ramp=RAMP):
     return "\n".join([
         "trim search of the bias against the replica",
         corner.includes(),
+        *([] if temperature is None else [f".temp {temperature:g}"]),
         *sources,
         "vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)",
         "rclk clk_source clk 50",
@@ -135,9 +136,10 @@ def range_ratio(columns):
     return float(2 * rising[0] / FOLD_SPACING), float(rising[0])
 
 
-def searched_code(corner):
-    """The code that the trim search finds at this corner after a 100 ns supply ramp."""
-    spice.run(corner, "calibration", calibration_deck(corner, ramp=SHORT_RAMP))
+def searched_code(corner, temperature=None):
+    """The code that the trim search finds at this corner after a 100 ns supply ramp, at the
+    corner's temperature or the one given (C)."""
+    spice.run(corner, "calibration", calibration_deck(corner, ramp=SHORT_RAMP, temperature=temperature))
     columns = measure.read_wrdata(corner.directory / "calibration.txt",
                                   ["time", "v(dclk)", "v(ready)", "v(reset_source)", "v(done)"] + TRIM_BITS)
     return settle(columns, corner.vdd)["final_code"]

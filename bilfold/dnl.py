@@ -95,31 +95,54 @@ def transitions(vd, fine_currents, offset):
     return levels[1:], slopes[1:]
 
 
+def swept(corner, code):
+    """The fine path's sweep at a fixed trim code: input in volts, the sixteen fine signals and
+    the comparator's systematic offset in amperes."""
+    offset = comparator_offset_ua(corner) * 1e-6
+    (corner.directory / "fine_path.spice").write_text(top_level().netlist(fine_path=True))
+    spice.run(corner, "sweep", sweep_deck(corner, code))
+    vd, currents = fine_currents(measure.read_wrdata(corner.directory / "sweep.txt"))
+    return vd, currents, offset
+
+
+def figures(corner, code):
+    """DNL, missing codes and slopes of the fine path swept at a fixed trim code, with the
+    comparator's systematic offset at this corner; the transition of each code is written to
+    dnl_codes.txt."""
+    vd, currents, offset = swept(corner, code)
+    levels, slopes = transitions(vd, currents, offset)
+    dnl, missing = measure.dnl_from_transitions(levels)
+    rows = [f"{number} {level:.5f} {width:.5f}" for number, level, width in
+            zip(range(1, 64), levels, list(dnl) + [float("nan")])]
+    (corner.directory / "dnl_codes.txt").write_text("code transition_lsb dnl_lsb\n" + "\n".join(rows) + "\n")
+    result = {
+        "dnl_lsb": float(np.abs(dnl).max()),
+        "worst_code": int(np.argmax(np.abs(dnl))) + 1,
+        "missing_codes": missing,
+        "trim_code": code,
+        "comparator_offset_ua": offset * 1e6,
+        "min_slope_ua_per_lsb": float(np.abs(slopes).min() * 1e6),
+    }
+    for number in PRINTED_CODES:
+        result[f"dnl_code{number}"] = float(dnl[number - 1])
+    # code 63 has no upper edge, so its lower edge against the ideal one stands in
+    result["edge_code63_lsb"] = float(levels[-1] - 63)
+    return result
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     try:
         corner = spice.Corner()
-        code = calibration.searched_code(corner)
-        offset = comparator_offset_ua(corner) * 1e-6
-        (corner.directory / "fine_path.spice").write_text(top_level().netlist(fine_path=True))
-        spice.run(corner, "sweep", sweep_deck(corner, code))
-        vd, currents = fine_currents(measure.read_wrdata(corner.directory / "sweep.txt"))
-        levels, slopes = transitions(vd, currents, offset)
-        dnl, missing = measure.dnl_from_transitions(levels)
+        result = figures(corner, calibration.searched_code(corner))
     except measure.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    rows = [f"{code} {level:.5f} {width:.5f}" for code, level, width in
-            zip(range(1, 64), levels, list(dnl) + [float("nan")])]
-    (corner.directory / "dnl_codes.txt").write_text("code transition_lsb dnl_lsb\n" + "\n".join(rows) + "\n")
-    print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
-    print(f"missing_codes = {missing}")
-    print(f"trim_code = {code}")
-    print(f"comparator_offset_ua = {offset * 1e6:.4f}")
-    print(f"min_slope_ua_per_lsb = {np.abs(slopes).min() * 1e6:.4f}")
-    for code_number in PRINTED_CODES:
-        print(f"dnl_code{code_number} = {dnl[code_number - 1]:.4f}")
-    # code 63 has no upper edge, so its lower edge against the ideal one stands in
-    print(f"edge_code63_lsb = {levels[-1] - 63:.4f}")
+    print_figures(result)
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bilfold import calibration, dnl, folder_settle, measure, post, replica_sweep
+from bilfold import calibration, dnl, folder_settle, held_trim, measure, post, replica_sweep
 
 PERIOD = 5e-9
 
@@ -320,3 +320,84 @@ def test_replica_comparison_weighs_the_ratio_loads():
     above = replica_sweep.comparison({"time": time, "i(vsink_p)": a, "i(vsink_n)": 0.5 * b})
     below = replica_sweep.comparison({"time": time, "i(vsink_p)": 0.5 * b, "i(vsink_n)": a})
     assert np.allclose(above, 0.95 * 2.5e-6) and np.all(below < -80e-6)
+
+
+def test_code_transfer_of_ideal_folds():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    widths, missing = held_trim.code_transfer(vd, fine_signals(vd / 0.0125 + 32), 0.0)
+    assert np.abs(widths).max() < 1e-6 and missing == 0
+
+
+def test_code_transfer_follows_one_moved_channel():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    x = vd / 0.0125 + 32
+    signals = fine_signals(x)
+    signals[5] = fine_signals(x, shift=0.3)[5]
+    widths, missing = held_trim.code_transfer(vd, signals, 0.0)
+    # F5's crossings at 5, 21, 37 and 53 move up by 0.3 LSB: the code below widens
+    assert widths[[3, 19, 35, 51]] == pytest.approx([0.3] * 4, abs=0.01)
+    assert widths[[4, 20, 36, 52]] == pytest.approx([-0.3] * 4, abs=0.01)
+    assert missing == 0
+
+
+def test_code_transfer_with_a_comparator_offset():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    widths, missing = held_trim.code_transfer(vd, fine_signals(vd / 0.0125 + 32), 0.5e-6)
+    # half an LSB later on rising and earlier on falling crossings closes codes 15 and 47
+    assert missing == 2
+    assert widths[[14, 30, 46]] == pytest.approx([-1.0, 1.0, -1.0], abs=0.01)
+
+
+def test_code_transfer_counts_a_vanished_crossing():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    x = vd / 0.0125 + 32
+    signals = fine_signals(x)
+    # F3 touches zero at 19 and 35 but never crosses, so it reads 1 from 3 to 51
+    signals[3] = np.where((x > 11) & (x < 43), np.abs(signals[3]), signals[3])
+    widths, missing = held_trim.code_transfer(vd, signals, 0.0)
+    assert missing == 2
+    assert widths[[17, 30, 31, 34]] == pytest.approx([1.0, -1.0, -1.0, 1.0], abs=0.01)
+    assert np.abs(np.delete(widths, [17, 30, 31, 34])).max() < 0.01
+
+
+def test_code_transfer_refuses_a_garbled_sweep():
+    vd = np.linspace(-0.45, 0.45, 4001)
+    signals = fine_signals(vd / 0.0125 + 32)
+    with pytest.raises(measure.RecordError):
+        held_trim.code_transfer(vd[::-1], signals, 0.0)
+    with pytest.raises(measure.RecordError):
+        held_trim.code_transfer(vd, signals[:15], 0.0)
+    with pytest.raises(measure.RecordError):
+        held_trim.code_transfer(vd[:2000], [signal[:2000] for signal in signals], 0.0)
+
+
+@pytest.mark.parametrize("text, value", [("0", 0.0), ("110", 110.0), ("55.5", 55.5)])
+def test_search_temperature(monkeypatch, text, value):
+    monkeypatch.setenv("SIGNOFF_SEARCH_TEMP", text)
+    assert held_trim.search_temperature() == value
+
+
+@pytest.mark.parametrize("text", [None, "", "cold", "nan"])
+def test_search_temperature_missing_or_garbled(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEARCH_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEARCH_TEMP", text)
+    with pytest.raises(measure.RecordError, match="search_temp"):
+        held_trim.search_temperature()
+
+
+class StubCorner:
+    directory = "."
+
+    def includes(self, netlist=None):
+        return ".include header.spice\n.include cells.spice\n"
+
+
+def test_search_deck_runs_at_the_given_temperature(monkeypatch):
+    monkeypatch.setattr(calibration.spice, "link_logic", lambda root, directory: "./logic.vvp")
+    lines = calibration.calibration_deck(StubCorner(), temperature=0).splitlines()
+    # a later .temp overrides the header's
+    assert lines.index(".temp 0") > lines.index(".include header.spice")
+    plain = calibration.calibration_deck(StubCorner()).splitlines()
+    assert not any(line.startswith(".temp") for line in plain)
