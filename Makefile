@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SINE_RUN := build/sine
 
-.PHONY: all deps rtl cells test check sine model replica-sweep mismatch calibration-draws crossed layout flow clean
+.PHONY: all deps rtl cells test check sine model replica-sweep mismatch calibration-draws crossed held-trim layout flow clean
 
 all: rtl cells layout
 
@@ -73,6 +73,15 @@ CROSSED := fast_hot_low,slow_cold_high,typ_passives_high,typ_passives_low
 crossed: deps all
 	-signoff sim benches/crossed.toml comparator track_hold switch bias startup stability replica folder_extracted dnl calibration --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 	cat build/crossed/spec/table.md
+
+# the held trim bench for every pair of 0, 55 and 110 C as search and running temperature, for tt, ss
+# and ff at both ends of the supply (benches/held_trim_grid.toml), recorded in doc/held_trim.txt with any
+# corner that failed
+HELD := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/held_trim_grid.toml | paste -sd, -)
+held-trim: deps all
+	-signoff sim benches/held_trim_grid.toml held_trim --corner $(HELD) -j $(JOBS) --out build/held_trim
+	$(PYTHON) -m bilfold.held_trim --record build/held_trim/spec/held_trim doc/held_trim.txt
+	cat doc/held_trim.txt
 
 # one folder with its interpolator mirror, drawn from the kit's PCells (signoff/folder.toml)
 layout: build/layout/folder.gds build/layout/folder_merged.spice

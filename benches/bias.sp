@@ -16,7 +16,7 @@ rtrim2 trim_low trim2 50
 rtrim1 trim_low trim1 50
 rtrim0 trim_low trim0 50
 
-xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * converter loads, less the metered units below; eight pb units a preamp
 vtail_drain tail_drain 0 0.3

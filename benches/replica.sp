@@ -7,7 +7,7 @@ vmeter_supply vdd vdd_replica 0
 vrt vrt 0 pwl(0 0 100n 1.05)
 vrb vrb 0 pwl(0 0 100n 0.55)
 xladder vrt vrb t_m8 t_m4 t0 t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 t64 t68 t72 vdd 0 reference_ladder
-xbias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * clock from a 50 ohm source
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)

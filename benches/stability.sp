@@ -12,7 +12,7 @@ rtrim2 vdd trim2 50
 rtrim1 vdd trim1 50
 rtrim0 vdd trim0 50
 
-xdut t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
 
 * converter loads
 vtail_drain tail_drain 0 0.3
@@ -53,6 +53,8 @@ xlink_copy link 0 0 rppd w=2u l=0.5u
 + v(xdut.gm_gate)={vdd-0.5} v(xdut.gm_out)={vdd-0.5} v(xdut.gm_diode)=0.318 v(xdut.gm_drain)=0.26
 + v(xdut.gm_hold)={vdd} v(xdut.gm_kick)=0 v(xdut.gm_ok)={vdd} v(vbp_pre)={vdd-0.55}
 + v(xdut.ready_delay)=0 v(xdut.settled)={vdd} v(xdut.rate)=0 v(xdut.rate_out)={vdd} v(xdut.hold)=0 v(xdut.steady)={vdd}
++ v(xdut.vbp_trim)={vdd-0.573} v(xdut.vbn_trim)=0.359 v(xdut.dac_cascode)=0.767 v(xdut.trim_cascode)=0.344
++ v(xdut.share_tail)=0.302 v(xdut.share_drain)={vdd-0.521} v(xdut.share_dump)={vdd-0.492}
 
 .control
 op

@@ -1,8 +1,13 @@
 """Held trim bench: the trim search at one temperature, then the fine path's DC sweep at the
-corner's own temperature with the code that the search found."""
+corner's own temperature with the code that the search found.
+
+usage: python3 -m bilfold.held_trim                  (a command bench, one corner a run)
+       python3 -m bilfold.held_trim --record RUNS FILE"""
 
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -32,13 +37,41 @@ def code_transfer(vd, currents, offset):
     return widths, missing
 
 
-def main():
+RECORDED = ["search_temp_c", "run_temp_c", "trim_code", "dnl_lsb", "worst_code", "missing_codes"]
+
+
+def record(runs, target):
+    """One line a corner from the run folders of a held trim run, failures with their reason."""
+    folders = sorted(path for path in Path(runs).iterdir() if path.is_dir()) if Path(runs).is_dir() else []
+    if not folders:
+        raise measure.RecordError(f"{runs}: no run folders")
+    lines = ["written by python3 -m bilfold.held_trim --record (make held-trim), one line a corner",
+             f"{'corner':<16} " + " ".join(f"{name:>13}" for name in RECORDED)]
+    for folder in folders:
+        log = folder / "command.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        values = dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+        if all(name in values for name in RECORDED):
+            lines.append(f"{folder.name:<16} " + " ".join(f"{float(values[name]):>13.4g}" for name in RECORDED))
+        else:
+            errors = re.findall(r"^error: (.*)$", text, re.MULTILINE)
+            lines.append(f"{folder.name:<16} failed: {errors[-1] if errors else 'no figures printed'}")
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    status = measure.record_command(argv, record, "usage: python3 -m bilfold.held_trim [--record RUNS FILE]")
+    if status is not None:
+        return status
     try:
         corner = spice.Corner()
         temperature = search_temperature()
         code = calibration.searched_code(corner, temperature=temperature)
         vd, currents, offset = dnl.swept(corner, code)
         widths, missing = code_transfer(vd, currents, offset)
+        run_temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not np.isfinite(run_temperature):
+            raise measure.RecordError("signoff set no corner temperature")
     except measure.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -47,8 +80,9 @@ def main():
     print(f"missing_codes = {missing}")
     print(f"trim_code = {code}")
     print(f"search_temp_c = {temperature:g}")
+    print(f"run_temp_c = {run_temperature:g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

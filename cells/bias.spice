@@ -1,4 +1,4 @@
-.subckt bias t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd vss
+.subckt bias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd vss
 
 * master resistor
 xresistor top bottom vss rppd w=1u l=38.7u $ 10 kohm gives 40 uA from the 0.4 V span
@@ -38,7 +38,7 @@ xtop_comp top_gate top cap_cmim w=17u l=17u $ 0.45 pF miller across the supply d
 xsupply top top_gate vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 ad=28.9p as=28.9p pd=175.78u ps=175.78u $ passes iref with 80 mV across it at 1.08 V, gate stays above 0.6 V
 
 * pmos reference
-xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 units, 40 uA to slew the dac gate line
+xpmos_feed pmos_cascode vbn_master vss vss sg13_lv_nmos w=64u l=1u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 units, 40 uA to slew the pmos line
 xpmos_feed_cascode vbp_master vbn_cascode pmos_cascode vss sg13_lv_nmos w=64u l=0.5u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ holds the feed drain at the master diode voltage
 xpmos_diode vbp_master vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.06p as=11.06p pd=87.14u ps=87.14u $ 64 pmos units of iref/62, long against drain bias
 * while the latch is set a second feed and diode pair doubles the current that slews the pmos line, at the same ratio
@@ -140,16 +140,35 @@ xtrim4_inv_p trim4b trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd
 xtrim4_buf_n trim4_buf trim4b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xtrim4_buf_p trim4_buf trim4b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 
-* dac cascode bias
+* trim reference
+* the master current less the share of a master copy that a weak-inversion pair passes across the
+* 50 mV ladder step from t_m8 to t0. The share grows with temperature as exp(-dv / n ut), so both dacs
+* fall with temperature as the fold pairs' overdrive and the preamps' compression widen the linear
+* range, and a code found at one temperature holds at another. The line scales with the master, so a
+* master that is still settling moves it no more than it moves the master
+xshare_tail share_tail vbn_master vss vss sg13_lv_nmos w=31u l=1u ng=31 ad=5.36p as=5.36p pd=42.2u ps=42.2u $ 31 master units, iref/2
+xshare_low share_drain t_m8 share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ weak inversion, so the split follows exp(dv / n ut); 80 um2 for a pair offset near 0.6 mV
+xshare_high share_dump t0 share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ matched
+xshare_dump share_dump share_dump vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=5.44p as=5.44p pd=37.12u ps=37.12u $ the large side into a like diode, so both drains sit alike and the split follows dv alone
+xshare_diode share_drain share_drain vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.02p as=1.02p pd=7.02u ps=7.02u $ two pb units take the small side
+xtrim_share vbp_trim share_drain vdd vdd sg13_lv_pmos w=22u l=1u ng=11 ad=3.74p as=3.74p pd=25.52u ps=25.52u $ 5.5 times the small side
+xtrim_sink trim_cascode vbn_master vss vss sg13_lv_nmos w=62u l=1u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ 62 master units, iref
+xtrim_sink_cascode vbp_trim vbn_cascode trim_cascode vss sg13_lv_nmos w=62u l=0.5u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ holds the sink drains at the master diode voltage
+xtrim_diode vbp_trim vbp_trim vdd vdd sg13_lv_pmos w=27u l=2u ng=27 ad=4.66p as=4.66p pd=36.77u ps=36.77u $ 27 pmos units carry what is left, near iref/62 a unit at 27 C
+* while the start-up latch is set the trim line is held at the boosted master line, so it
+* comes up with it and has only its last few tens of millivolts to settle alone
+xtrim_preset vbp_trim senseb vbp_master vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ off once the latch flips
+
+* dac cascode bias and nmos trim line
 * the dac cascodes get their own gate bias so that switching charge stays off the master loop
-xdac_feed dac_cascode vbp_master vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ eight pmos units, 5 uA
-xdac_cascode_diode dac_cascode dac_cascode dac_base vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ cascode units
-xdac_base_diode dac_base dac_base vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.53p as=1.53p pd=12.06u ps=12.06u $ units, so the dac drains sit at the master diode voltage
+xdac_feed dac_cascode vbp_trim vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ 62 trim units
+xdac_cascode_diode dac_cascode dac_cascode vbn_trim vss sg13_lv_nmos w=62u l=0.5u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ cascode units, which also hold the feed drains near the pmos diode voltage
+xdac_base_diode vbn_trim vbn_trim vss vss sg13_lv_nmos w=62u l=1u ng=62 ad=10.71p as=10.71p pd=84.42u ps=84.42u $ trim units, so the dac drains sit at their own diode voltage
 xdac_cap dac_cascode vss cap_cmim w=18u l=18u $ 0.5 pF holds the bias while drains switch
 
 * vbp_sum dac
 * unused bits are steered into a dump diode rather than cut off, so no unit drain ever collapses
-xsum_diode1 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1 at f(k) iref/4, twelve of them for the 296 p1 gates of the folders and coarse pairs
+xsum_diode1 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1 at f(k) times a quarter of the trim current, twelve of them for the 296 p1 gates of the folders and coarse pairs
 xsum_diode2 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode3 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode4 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
@@ -162,31 +181,31 @@ xsum_diode10 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd
 xsum_diode11 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_diode12 vbp_sum vbp_sum vdd vdd sg13_lv_pmos w=8u l=1u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ p1
 xsum_dump_diode sum_dump sum_dump vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ad=9.52p as=9.52p pd=60.76u ps=60.76u $ twelve p1, keeps a steered drain near vbp_sum
-xsum_base sum_source vbn_master vss vss sg13_lv_nmos w=93u l=1u ng=93 ad=16.15p as=16.15p pd=127.3u ps=127.3u $ 93 units, 0.75 of the doubled dac current
+xsum_base sum_source vbn_trim vss vss sg13_lv_nmos w=93u l=1u ng=93 ad=16.15p as=16.15p pd=127.3u ps=127.3u $ 93 units, 0.75 of the doubled dac current
 xsum_base_cascode vbp_sum dac_cascode sum_source vss sg13_lv_nmos w=93u l=0.5u ng=93 ad=16.15p as=16.15p pd=127.3u ps=127.3u $ cascode units
-xsum_unit0 sum_source0 vbn_master vss vss sg13_lv_nmos w=6u l=1u ng=6 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ 6 units, bit 0
+xsum_unit0 sum_source0 vbn_trim vss vss sg13_lv_nmos w=6u l=1u ng=6 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ 6 units, bit 0
 xsum_cascode0 sum_drain0 dac_cascode sum_source0 vss sg13_lv_nmos w=6u l=0.5u ng=6 ad=1.36p as=1.36p pd=10.72u ps=10.72u $ cascode units
 xsum_on0 vbp_sum trim0_buf sum_drain0 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ longer channel for a low threshold, its source sits near 0.5 V
 xsum_off0 sum_dump trim0b sum_drain0 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xsum_unit1 sum_source1 vbn_master vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.38p as=2.38p pd=18.76u ps=18.76u $ 12 units, bit 1
+xsum_unit1 sum_source1 vbn_trim vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.38p as=2.38p pd=18.76u ps=18.76u $ 12 units, bit 1
 xsum_cascode1 sum_drain1 dac_cascode sum_source1 vss sg13_lv_nmos w=12u l=0.5u ng=12 ad=2.38p as=2.38p pd=18.76u ps=18.76u $ cascode units
 xsum_on1 vbp_sum trim1_buf sum_drain1 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ as bit 0
 xsum_off1 sum_dump trim1b sum_drain1 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xsum_unit2 sum_source2 vbn_master vss vss sg13_lv_nmos w=24u l=1u ng=24 ad=4.42p as=4.42p pd=34.84u ps=34.84u $ 24 units, bit 2
+xsum_unit2 sum_source2 vbn_trim vss vss sg13_lv_nmos w=24u l=1u ng=24 ad=4.42p as=4.42p pd=34.84u ps=34.84u $ 24 units, bit 2
 xsum_cascode2 sum_drain2 dac_cascode sum_source2 vss sg13_lv_nmos w=24u l=0.5u ng=24 ad=4.42p as=4.42p pd=34.84u ps=34.84u $ cascode units
 xsum_on2 vbp_sum trim2_buf sum_drain2 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ as bit 0
 xsum_off2 sum_dump trim2b sum_drain2 vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xsum_unit3 sum_source3 vbn_master vss vss sg13_lv_nmos w=48u l=1u ng=48 ad=8.5p as=8.5p pd=67u ps=67u $ 48 units, bit 3
+xsum_unit3 sum_source3 vbn_trim vss vss sg13_lv_nmos w=48u l=1u ng=48 ad=8.5p as=8.5p pd=67u ps=67u $ 48 units, bit 3
 xsum_cascode3 sum_drain3 dac_cascode sum_source3 vss sg13_lv_nmos w=48u l=0.5u ng=48 ad=8.5p as=8.5p pd=67u ps=67u $ cascode units
 xsum_on3 vbp_sum trim3_buf sum_drain3 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=13.36u ps=13.36u $ sized with the bit current
 xsum_off3 sum_dump trim3b sum_drain3 vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=13.36u ps=13.36u $ matched
-xsum_unit4 sum_source4 vbn_master vss vss sg13_lv_nmos w=96u l=1u ng=96 ad=16.66p as=16.66p pd=131.32u ps=131.32u $ 96 units, bit 4
+xsum_unit4 sum_source4 vbn_trim vss vss sg13_lv_nmos w=96u l=1u ng=96 ad=16.66p as=16.66p pd=131.32u ps=131.32u $ 96 units, bit 4
 xsum_cascode4 sum_drain4 dac_cascode sum_source4 vss sg13_lv_nmos w=96u l=0.5u ng=96 ad=16.66p as=16.66p pd=131.32u ps=131.32u $ cascode units
 xsum_on4 vbp_sum trim4_buf sum_drain4 vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=25.36u ps=25.36u $ sized with the bit current
 xsum_off4 sum_dump trim4b sum_drain4 vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=25.36u ps=25.36u $ matched
 
 * vbn_tail dac
-xtail_diode1 vbn_tail vbn_tail tail_mid1 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt at f(k) iref/4, a self-cascode like the folder tails; eight for the 226 nt gates
+xtail_diode1 vbn_tail vbn_tail tail_mid1 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt at f(k) times a quarter of the trim current, a self-cascode like the folder tails; eight for the 226 nt gates
 xtail_diode1_low tail_mid1 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtail_diode2 vbn_tail vbn_tail tail_mid2 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p as=1.44p pd=16.36u ps=16.36u $ nt
 xtail_diode2_low tail_mid2 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
@@ -204,20 +223,20 @@ xtail_diode8 vbn_tail vbn_tail tail_mid8 vss sg13_lv_nmos w=8u l=0.3u ad=1.44p a
 xtail_diode8_low tail_mid8 vbn_tail vss vss sg13_lv_nmos w=1u l=1u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 xtail_dump_diode tail_dump tail_dump tail_dump_mid vss sg13_lv_nmos w=64u l=0.3u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u $ eight nt, keeps a steered drain near vbn_tail
 xtail_dump_low tail_dump_mid tail_dump vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.44p as=1.44p pd=16.72u ps=16.72u
-xtail_base vbn_tail vbp_master vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.88p as=10.88p pd=85.76u ps=85.76u $ 62 pmos units, iref
-xtail_unit0 tail_drain0 vbp_master vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=1.02p as=1.02p pd=8.04u ps=8.04u $ 4 pmos units, bit 0
+xtail_base vbn_tail vbp_trim vdd vdd sg13_lv_pmos w=62u l=2u ng=62 ad=10.88p as=10.88p pd=85.76u ps=85.76u $ 62 trim units
+xtail_unit0 tail_drain0 vbp_trim vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=1.02p as=1.02p pd=8.04u ps=8.04u $ 4 pmos units, bit 0
 xtail_on0 vbn_tail trim0b tail_drain0 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
 xtail_off0 tail_dump trim0_buf tail_drain0 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xtail_unit1 tail_drain1 vbp_master vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ 8 pmos units, bit 1
+xtail_unit1 tail_drain1 vbp_trim vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.7p as=1.7p pd=13.4u ps=13.4u $ 8 pmos units, bit 1
 xtail_on1 vbn_tail trim1b tail_drain1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
 xtail_off1 tail_dump trim1_buf tail_drain1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xtail_unit2 tail_drain2 vbp_master vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=3.06p as=3.06p pd=24.12u ps=24.12u $ 16 pmos units, bit 2
+xtail_unit2 tail_drain2 vbp_trim vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=3.06p as=3.06p pd=24.12u ps=24.12u $ 16 pmos units, bit 2
 xtail_on2 vbn_tail trim2b tail_drain2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ switch sized with the bit current
 xtail_off2 tail_dump trim2_buf tail_drain2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=5.36u ps=5.36u $ matched
-xtail_unit3 tail_drain3 vbp_master vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=5.78p as=5.78p pd=45.56u ps=45.56u $ 32 pmos units, bit 3
+xtail_unit3 tail_drain3 vbp_trim vdd vdd sg13_lv_pmos w=32u l=2u ng=32 ad=5.78p as=5.78p pd=45.56u ps=45.56u $ 32 pmos units, bit 3
 xtail_on3 vbn_tail trim3b tail_drain3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=9.36u ps=9.36u $ sized with the bit current
 xtail_off3 tail_dump trim3_buf tail_drain3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=9.36u ps=9.36u $ matched
-xtail_unit4 tail_drain4 vbp_master vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.22p as=11.22p pd=88.44u ps=88.44u $ 64 pmos units, bit 4
+xtail_unit4 tail_drain4 vbp_trim vdd vdd sg13_lv_pmos w=64u l=2u ng=64 ad=11.22p as=11.22p pd=88.44u ps=88.44u $ 64 pmos units, bit 4
 xtail_on4 vbn_tail trim4b tail_drain4 vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.36u ps=17.36u $ sized with the bit current
 xtail_off4 tail_dump trim4_buf tail_drain4 vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.36u ps=17.36u $ matched
 
@@ -291,5 +310,7 @@ xwire_master vbn_master vss cparasitic c=20f
 xwire_pmos vbp_master vss cparasitic c=20f
 xwire_cascode vbn_cascode vss cparasitic c=10f
 xwire_dac dac_cascode vss cparasitic c=10f
+xwire_trim vbp_trim vss cparasitic c=20f
+xwire_trim_base vbn_trim vss cparasitic c=20f
 xwire_gm gm_gate vss cparasitic c=20f
 .ends bias

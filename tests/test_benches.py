@@ -401,3 +401,31 @@ def test_search_deck_runs_at_the_given_temperature(monkeypatch):
     assert lines.index(".temp 0") > lines.index(".include header.spice")
     plain = calibration.calibration_deck(StubCorner()).splitlines()
     assert not any(line.startswith(".temp") for line in plain)
+
+
+def test_held_trim_record_lists_every_corner(tmp_path):
+    runs = tmp_path / "runs"
+    figures = {"ff_low_0_110": "0.65", "tt_low_0_110": "0.285"}
+    for name, dnl_lsb in figures.items():
+        (runs / name).mkdir(parents=True)
+        (runs / name / "command.log").write_text(
+            f"dnl_lsb = {dnl_lsb}\nworst_code = 4\nmissing_codes = 0\ntrim_code = 16\n"
+            "search_temp_c = 0\nrun_temp_c = 110\n")
+    (runs / "ss_low_0_110").mkdir()
+    (runs / "ss_low_0_110" / "command.log").write_text("error: the search never raises done\n")
+    (runs / "tt_high_0_110").mkdir()
+    target = tmp_path / "held.txt"
+    held_trim.record(runs, target)
+    lines = target.read_text().splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[2:]}
+    assert rows["ff_low_0_110"][3] == "0.65" and rows["tt_low_0_110"][3] == "0.285"
+    assert " ".join(rows["ss_low_0_110"]) == "failed: the search never raises done"
+    assert " ".join(rows["tt_high_0_110"]) == "failed: no figures printed"
+
+
+def test_held_trim_record_needs_runs(tmp_path):
+    with pytest.raises(measure.RecordError):
+        held_trim.record(tmp_path / "absent", tmp_path / "held.txt")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(measure.RecordError):
+        held_trim.record(tmp_path / "empty", tmp_path / "held.txt")
