@@ -17,7 +17,7 @@ vreset reset_source 0 pwl(0 0 20n 0 20.05n {vdd})
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
-xadc vinp vinn clk vrt vrb trim4 trim3 trim2 trim1 trim0 ready dclk
+xadc vinp vinn clk vrt vrb trim4 trim3 trim2 trim1 trim0 done ready dclk
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 k0 k1 k2 k3 rep vdd 0 bilfold
 
 * logic in icarus through 10 ps bridges

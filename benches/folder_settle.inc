@@ -10,7 +10,7 @@ rinp inp_source vinp 50
 rinn inn_source vinn 50
 
 xladder vrt vrb t_m8 t_m4 t0 t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 t64 t68 t72 vdd 0 reference_ladder
-xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vbp_trim vdd 0 bias
 
 xclock clk ready track bottom strobe dclk vdd 0 clock_generator
 xth vinp vinn hp hn track bottom vdd 0 track_hold

@@ -7,7 +7,7 @@ vmeter_supply vdd vdd_replica 0
 vrt vrt 0 pwl(0 0 100n 1.05)
 vrb vrb 0 pwl(0 0 100n 0.55)
 xladder vrt vrb t_m8 t_m4 t0 t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 t64 t68 t72 vdd 0 reference_ladder
-xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vbp_trim vdd 0 bias
 
 * clock from a 50 ohm source
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
@@ -25,11 +25,11 @@ vtrim4 trim4 0 pwl(0 0 1042.5n 0 1042.55n {vdd})
 
 * the replica into its comparator through ammeters
 * from 1.8 us a current ramp at inn, -5 to 5 uA over 1 us, finds the compare stage's offset
-xdut t40 t24 t32 vbn_pre vbp_pre vbn_tail outp outn vdd_replica 0 replica
+xdut t40 t24 t32 vbn_pre vbp_pre vbp_trim trim4 trim3 trim2 trim1 trim0 outp outn vdd_replica 0 replica
 vmeter_a cmp_p outp 0
 vmeter_b cmp_n outn 0
 iinject cmp_n 0 pwl(0 0 1.78u 0 1.8u -5u 2.8u 5u)
-xcmp cmp_p cmp_n strobe vbn_pre out outb vdd_replica 0 replica_comparator
+xcmp cmp_p cmp_n strobe 0 vbn_pre out outb vdd_replica 0 replica_comparator
 
 .control
 save v(vdd) v(out) v(cmp_p) v(cmp_n) i(vmeter_a) i(vmeter_b) i(vmeter_supply)

@@ -16,13 +16,16 @@ rtrim2 trim_high trim2 50
 rtrim1 trim_high trim1 50
 rtrim0 trim_high trim0 50
 
-xdut t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias
+xdut t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vbp_trim vdd 0 bias
 
 * converter loads
 vtail_drain tail_drain 0 pwl(0 0 {ramp} 0.3)
 xpre_load tail_drain vbn_pre 0 0 sg13_lv_nmos w=2u l=0.5u m=169 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=225 ad=1.44p as=1.44p pd=16.36u ps=16.36u
-xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=225 ad=0.18p as=0.18p pd=2.36u ps=2.36u
+xtail_load tail_drain vbn_tail tail_load_mid 0 sg13_lv_nmos w=8u l=0.3u m=215 ad=1.44p as=1.44p pd=16.36u ps=16.36u
+xtail_load_low tail_load_mid vbn_tail 0 0 sg13_lv_nmos w=1u l=1u m=215 ad=0.18p as=0.18p pd=2.36u ps=2.36u
+* the replica's own tail dac on vbp_trim, 93 units
+vtrim_drain trim_drain 0 pwl(0 0 {ramp} 0.53)
+xtrim_load trim_drain vbp_trim rail rail sg13_lv_pmos w=1u l=2u m=93 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 vsum_drain sum_drain 0 pwl(0 0 {ramp} {vdd-0.2})
 xsum_load sum_drain vbp_sum rail rail sg13_lv_pmos w=8u l=1u m=296 ad=1.44p as=1.44p pd=16.36u ps=16.36u
 vcg_drain cg_drain 0 pwl(0 0 {ramp} 0.5)

@@ -10,7 +10,7 @@ from bilfold.measure import RecordError
 
 TAPS = [f"t_m{-n}" if n < 0 else f"t{n}" for n in range(-8, 73, 4)]
 LADDER = "xladder vrt vrb " + " ".join(TAPS) + " vdd 0 reference_ladder"
-BIAS = "xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd 0 bias"
+BIAS = "xbias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vbp_trim vdd 0 bias"
 
 
 # the supply and references rise over 100 ns and the bias starts by itself; sweeps begin

@@ -1,4 +1,4 @@
-.subckt bias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vdd vss
+.subckt bias t_m8 t0 t64 trim4 trim3 trim2 trim1 trim0 ready vbn_pre vbp_pre vbn_tail vbp_sum vbp_cg vbn_cmp vbp_trim vdd vss
 
 * master resistor
 xresistor top bottom vss rppd w=1u l=38.7u $ 10 kohm gives 40 uA from the 0.4 V span
@@ -147,8 +147,10 @@ xtrim4_buf_p trim4_buf trim4b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34
 * range, and a code found at one temperature holds at another. The line scales with the master, so a
 * master that is still settling moves it no more than it moves the master
 xshare_tail share_tail vbn_master vss vss sg13_lv_nmos w=31u l=1u ng=31 ad=5.36p as=5.36p pd=42.2u ps=42.2u $ 31 master units, iref/2
-xshare_low share_drain t_m8 share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ weak inversion, so the split follows exp(dv / n ut); 80 um2 for a pair offset near 0.6 mV
-xshare_high share_dump t0 share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ matched
+xshare_filter_low t_m8 share_gate_low vss rppd w=1u l=80u $ 21 kohm between the tap and the pair's 0.8 pF of gate, which on the tap itself stopped transients (design notes)
+xshare_low share_drain share_gate_low share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ weak inversion, so the split follows exp(dv / n ut); 80 um2 for a pair offset near 0.6 mV
+xshare_filter_high t0 share_gate_high vss rppd w=1u l=80u $ matched
+xshare_high share_dump share_gate_high share_tail vss sg13_lv_nmos w=80u l=1u ng=8 ad=13.6p as=13.6p pd=96u ps=96u $ matched
 xshare_dump share_dump share_dump vdd vdd sg13_lv_pmos w=32u l=1u ng=16 ad=5.44p as=5.44p pd=37.12u ps=37.12u $ the large side into a like diode, so both drains sit alike and the split follows dv alone
 xshare_diode share_drain share_drain vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=1.02p as=1.02p pd=7.02u ps=7.02u $ two pb units take the small side
 xtrim_share vbp_trim share_drain vdd vdd sg13_lv_pmos w=22u l=1u ng=11 ad=3.74p as=3.74p pd=25.52u ps=25.52u $ 5.5 times the small side

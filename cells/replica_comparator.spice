@@ -1,4 +1,4 @@
-.subckt replica_comparator inp inn strobe vbn_pre out outb vdd vss
+.subckt replica_comparator inp inn strobe done vbn_pre out outb vdd vss
 
 * ratio loads
 * i(a) into inp and i(b) into inn drop equally when i(a) = 19 i(b), which is i(a) = 0.95 it.
@@ -15,9 +15,14 @@ xloadn vdd dn vss rppd w=1u l=115u
 xwirep dp vss cparasitic c=3f
 xwiren dn vss cparasitic c=3f
 
-* strobe receiver and latch clock
-xreceiven strobeb strobe vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* strobe receiver and latch clock; once done is high the latch stays in reset, since the
+* search has ended and the held output is no longer read
+xdone_n doneb done vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xdone_p doneb done vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+xreceiven strobeb strobe receive_mid vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ nand of strobe and doneb, twice the single receiver's width for the series pair
+xreceiven_done receive_mid doneb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xreceivep strobeb strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xreceivep_done strobeb doneb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xclockn clock strobeb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xclockp clock strobeb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

@@ -39,8 +39,10 @@ is held low, so every latch stays in reset while the bias starts. After reset is
 and ``ready`` has risen (each through a two-stage synchroniser), the trim search sets trim
 bits 4 to 0 in turn, waits five clocks for the bias after setting each, and keeps a bit
 while the replica's comparator reports a pair output above 90% of full scale at half the
-fold spacing. ``done`` rises with the decision on bit 0, 29 clocks after the search
-starts, and the code is then held. After a 100 ns supply ramp the search ends 414 to 424 ns
+fold spacing. The replica's pair takes its tail from its own half-scale copy of the tail
+DAC, which settles within those five clocks; the folders' ``vbn_tail`` line settles later,
+before the first conversion after ``done``. ``done`` rises with the decision on bit 0, 29
+clocks after the search starts, and the code is then held. After a 100 ns supply ramp the search ends 414 to 424 ns
 after the ramp starts at the slow corners (whole converter).
 
 Ports
@@ -65,7 +67,11 @@ Analog top level, ``cells/bilfold.spice`` (subcircuit ``bilfold``):
      - ladder references, 1.05 V and 0.55 V (250 uA)
    * - trim4 .. trim0
      - in
-     - folder tail trim from the logic, f = 0.5 + k/31 of nominal
+     - folder tail trim from the logic, f = 0.5 + k/31 of the trim current
+   * - done
+     - in
+     - end of calibration from the logic; while it is high the replica comparator's latch
+       stays in reset
    * - ready
      - out
      - both references hold, after a settling delay that waits out a rising supply

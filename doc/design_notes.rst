@@ -98,6 +98,30 @@ Time step too small while the bias starts.
   place of one, the deck stopped at the same instant, so a lingering bridge input is not its
   cause.
 
+Time step too small at the trim reference's pair.
+  In the first whole run on the trim reference (commit 1a6663d) four decks stopped with a
+  time step too small: the ramp at slow_hot (525.6 ns) and at slow_cold, the calibration
+  bench's draw 7 at typical (320 ns) and the folder settling bench's aperture run at
+  fast_cold (179 ns, with ngspice naming node t_m8). The pair of the trim reference had its
+  80u x 1u gates, about 0.8 pF, straight on the ladder taps t_m8 and t0. The aperture run
+  and draw 7, run alone, stopped at the same instants; with a 21 kohm rppd in series with
+  each gate both ran through, and so did a smaller pair on the same draws. The series
+  resistors stay, since the pair draws no gate current.
+
+Time step too small at slow_cold during the record.
+  With the replica on its own line, the ramp at slow_cold stopped at 620.628 ns (step
+  1.25e-21 s, cause unrecorded), 0.63 ns after a strobe edge in the record, and the deck cut at
+  622 ns stopped alone at the same instant (8 minutes a run). In the last accepted step all
+  twenty comparators' latch tails fell from 0.90 to 0.18 V, the comparator at the ramp's
+  crossing stood 4 mV from balance in its gain stage, and the replica comparator's latch
+  clock rose from 0.23 to 0.84 V while its latch, lifted 35 to 39 mV above the supply by the
+  edge, stood 4 mV from balance on its 8 mV input. Every input of the logic's bridges stood
+  at a rail. The same cut deck ran through 622 ns with the twenty comparators' strobe tied
+  off, and again with only the replica comparator's strobe tied off. The numerical cause is
+  not found. Nothing reads the replica comparator once the search has ended, so the top level
+  now takes done from the logic, and the replica comparator's strobe receiver, a NAND of the
+  strobe and done inverted, holds its latch in reset from then on.
+
 Balanced latches after ready at slow_hot.
   The ramp deck at slow_hot, cut at 345 ns, stopped alone at 341.283 ns (step 1.25e-21 s)
   after 1313 Newton iterations on its last time point, 0.88 ns after the second strobe that
@@ -471,6 +495,18 @@ Mismatch benches.
   bench (below) fed the sixteen fine comparators of one draw from ideal current sinks over
   +/-8 uA and found a sigma of 2.12 uA, or about 0.4 LSB at the first cut's slope.
 
+Draws that follow the netlist.
+  The kit draws each device's mismatch in the order that the netlist lists the devices, so a
+  block that gains devices gives every device after it other random numbers, even where
+  nothing else changed. With the trim reference the bias, which comes first, gained ten
+  transistors and two resistors, and over the 20 new draws at typical (signoff sim, folder
+  extracted) F0 against its preamp read 0.308 LSB against 0.190 on the draws of the CI run
+  before, the preamp crossing 0.162 against 0.186 and the comparator 0.072 against 0.073 LSB.
+  The tree before, with 13 unconnected transistors appended to its bias and no other change,
+  read 0.374, 0.178 and 0.075 LSB on its own new draws. So ``folder_match`` was met by one
+  draw set, and its sigma is near 0.3 LSB, as the earlier runs of 0.226 to 0.338 LSB had
+  shown; it is listed again.
+
 Transistor-level INL.
   ``make mismatch`` runs the ``mismatch`` bench over 20 fixed-seed draws at typical and
   records each in ``doc/mismatch.txt``, failures with their reason. A draw sweeps the whole
@@ -774,6 +810,104 @@ Supply-rate detector at slow_hot.
   ends, after the latch (202 ns) and the delay (237 ns). Its decay time is n Ut divided by the
   detected rate, so it can be shortened only by raising the 0.65 V/us threshold, which would
   lose the 1 us ramp. It was left alone.
+
+Held trim across temperature.
+  The search runs once after reset, and the part may then warm or cool anywhere in 0 to 110 C.
+  The folder tails were the master current times the DAC fraction, and at a fixed code the fold
+  pairs' linear range grows with temperature. At code 16 and typical, 1.2 V, the replica pair's
+  own input at 90% of full scale rose from 0.238 to 0.283 V from 0 to 110 C, and the preamp's
+  gain at 10 mV fell from 2.92 to 2.52 (a probe deck of bias and replica). The replica sweep at
+  tt, ss and ff, 1.08, 1.2 and 1.32 V and 0, 55 and 110 C put the target 14 to 18 codes lower at
+  110 C than at 0 C, while process moved it by under 4 codes. The ``held_trim`` configuration
+  runs the search at one temperature and the dnl bench's sweep at another in one bench run, and
+  judges the codes that the encoder gives over the sweep, so a fine signal that no longer
+  crosses zero counts as the code it leaves out. With the code found at 0 C and held at 110 C,
+  at 1.08 V, ff gave 1.0 LSB with codes 1 to 4 never given (the crossings near both ends moved
+  by up to 4 LSB) and tt 0.835 LSB, both at code 20. The dnl bench's sweep at fixed codes
+  showed which error matters. Seven to ten codes more tail current than the target cost 0.05
+  to 0.12 LSB at 0 C, and nine to twelve codes less cost under 0.09 LSB at 110 C (the latter
+  on the bias of the first attempt below), but at ff, 1.08 V, 110 C each code above the target
+  added about 0.05 LSB, from 0.61 LSB at code 2 to 1.10 LSB with 4 missing codes at code 10.
+  Only excess tail current on a hot part at the low supply does harm.
+
+  Both DACs now run from a trim line that falls with temperature. Attempts, each run through
+  the replica sweep at the 27 points above and the held trim bench:
+
+  1. The master current less ten bleed units of the constant-gm current (1.2 iref at 27 C).
+     The target then moved by at most 1.4 codes downward from a colder to a hotter point, but
+     the line was the remainder, 28% of the master current at 110 C, of two references that
+     settle apart, so it carried their settling errors about 3.6 times larger. After a 1 us
+     ramp at slow_hot the master is still 4.3% high
+     when ready rises, so the search ended at code 15 against 18.6 (range 0.946), and at
+     typical and fast_cold, where the constant-gm reference starts later, the tail was 12 to
+     17% off at ready against 1% before.
+  2. The same with a 0.45 pF capacitor from the supply to the master's supply-device gate, so
+     that the top loop follows a ramp. The search at slow_hot then ended at code 19 (1.005),
+     but on a 100 ns ramp ready came 47 ns later at slow_hot and 27 ns later at slow_cold,
+     past the start of the whole converter's records (as with the 1 pF tried earlier, Open
+     items of the bias start).
+  3. The master current less five times the small side of a weak-inversion pair that splits
+     a master copy of iref/2 across the 50 mV ladder step from t_m8 to t0. The split goes as
+     exp(-dv / n ut) and scales with the master, so the line settles with the master: when
+     ready rises the tail is within 7% of its final current at every corner after a 100 ns
+     ramp and within 7.2% after a 1 us ramp, against 2.8% and 7.7% before. With the pair's
+     large side at the supply, its drain-induced barrier lowering moved the target by 5.2
+     codes between 1.08 and 1.32 V at typical and 0 C (3.1 before), so both drains now sit on
+     like PMOS diodes.
+     ff at 1.08 V and 110 C gave 0.75 LSB from 0 C and 0.78 LSB from 55 C.
+
+  With 5.5 times the small side (kept) ff at 1.08 V and 110 C gives 0.65 LSB from 0 C and
+  0.74 LSB from 55 C, tt gives 0.285 LSB from 0 C, and a code found at 110 C and held at 0 C
+  gives 0.06 to 0.17 LSB (signoff sim on this tree). The target lies between codes 12.6 and
+  26.8 over the 27 points and moves downward from a colder to a hotter point by at most
+  2.1 codes (ff, 1.08 V, 55 to 110 C), where it had moved by 14 to 18; at 1.32 V it rises
+  by up to 7.4 codes, which leaves a hot part with less tail current than its own code. Six
+  times spread the target over more than 13 codes and put it beyond code 31 at 1.32 V and
+  110 C. The remaining 0.74 LSB at ff,
+  1.08 V, 110 C is below the 0.81 LSB that the search at that corner gives at its own code
+  (Fold ends at ff, 1.08 V, 110 C), because there the search ends about five codes above the
+  replica's target. ``make held-trim`` runs the bench for every pair of 0, 55 and 110 C at tt,
+  ss and ff and both supply ends (``doc/held_trim.txt``): no code is missing at any of the 36
+  points, the DNL is 0.74 LSB at ff, 1.08 V from 55 to 110 C, 0.65 LSB at ff, 1.08 V from
+  0 to 110 C, and 0.34 LSB or less at every other point.
+
+A search on its own line.
+  In the first whole run on the trim reference (commit 1a6663d) the sine deck at typical ended
+  its search at code 15, where the calibration bench and the model's own search found 17,
+  and the sine bench stopped on that difference; the ramp deck at typical also gave 15. The
+  whole converter's deck cut at 400 ns, with the code held at 16 from the search's first
+  trial (218.7 ns), showed vbn_tail rising to 0.5524 V 40 ns after the step, 21 mV above its
+  settled 0.5313 V, and coming back within 1 mV only about 90 ns after the step. At the
+  strobe that decides bit 4 it stood 13 mV high, and the replica's compared input read
+  +10 mV against -12 mV settled, about 1.5 codes, so bit 4 was cleared. The calibration
+  bench with the folders' tail and summing devices added as plain loads (drains at fixed
+  voltages) still found 17: the line was slower, 4 mV low at that strobe, but never
+  overshot. The cut whole deck with vbp_sum driven by an ideal step gave no overshoot, and
+  vbn_tail came within 2 mV 21 ns after the step. So the pull comes from the folders
+  themselves while vbp_sum, 296 p1 gates on twelve diodes, lags the tail line after a step;
+  the bias bench's settling figures (Trim settling under the revised loads) have fixed
+  drains and do not show it. Even with an ideal vbp_sum, the shared line left the
+  replica's input 10 mV, about 0.7 code, from its settled value at that strobe.
+
+  The same cut deck with a second bias whose vbn_tail fed only the replica read the
+  replica's input within 2.4 mV of its settled value at that strobe. The replica now makes
+  its own tail line: a half-scale copy of the tail DAC (31 base units and bits of 2 to 32
+  units of 1u x 2u on vbp_trim, four nt diodes at the bias line's current density, a dump
+  diode for the steered-off bits), with its own trim receivers, so the bias exports
+  vbp_trim. It draws 41 to 78 uA more (replica bench, slow_hot and fast_cold). In the
+  cut whole deck the search then ended at 17, 15 and 19 at typical, slow_hot and fast_cold,
+  the codes of the calibration bench after the same 100 ns ramp, and at 13 at slow_cold
+  against the bench's 12, where the whole ramp deck later ended at 12. There the replica's
+  line stood at the same 0.5833 V at code 13 in both decks, but the compared input read
+  7.7 mV against 12.8 mV on the bench, inside the margin of that last decision (about
+  12.5 mV a code), so the whole converter's surroundings and not the line's settling moved
+  it. The 93 units on vbp_trim slow that line's start: the tail
+  unit stood 11.9% low when ready rose after a 100 ns ramp at slow_cold, against 6.7%, and
+  the search there still ends within half a code of the target. Doubling the vbp_sum
+  diodes was not taken, since even an ideal vbp_sum left the shared line 0.7 code off. The
+  folders' vbn_tail still settles over about 90 ns after the step to code 16, and over
+  less after the smaller steps of the later bits, so it has settled before the first
+  conversion after done.
 
 Replica comparison without mirrors.
   The first cut compared the replica's pair through PMOS mirrors of 20 and 19 units and NMOS

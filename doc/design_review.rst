@@ -189,7 +189,7 @@ reading of the plan.
      - serious
      - Fold current doubled and more, mirror pole relaxed toward 300 ps, contributors budgeted
        and measured apart.
-     - ``folder_match`` (met at 0.190 LSB), ``preamp_match`` (open, 0.186 LSB),
+     - ``folder_match`` (open), ``preamp_match`` (open),
        ``make mismatch``, the ``inl`` bench.
    * - R2
      - The settling bench let the folder settle during track, before its timer started.
@@ -204,3 +204,8 @@ reading of the plan.
      - Mirror-free comparison through a 1 to 19 resistor ratio with its own compare stage,
        whose offset is about 0.2 code at typical.
      - ``calibration_range_draws``, ``make calibration-draws``.
+   * - R4
+     - A trim code found at 0 C and held at 110 C (ff, 1.08 V) lost codes 1 to 4.
+     - serious
+     - Both DACs run from a trim current that falls with temperature.
+     - ``signoff/held_trim.toml`` (open), ``make held-trim``.
