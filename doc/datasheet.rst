@@ -41,8 +41,13 @@ bits 4 to 0 in turn, waits five clocks for the bias after setting each, and keep
 while the replica's comparator reports a pair output above 90% of full scale at half the
 fold spacing. The replica's pair takes its tail from its own half-scale copy of the tail
 DAC, which settles within those five clocks; the folders' ``vbn_tail`` line settles later,
-before the first conversion after ``done``. ``done`` rises with the decision on bit 0, 29
-clocks after the search starts, and the code is then held. After a 100 ns supply ramp the search ends 414 to 424 ns
+before the first conversion after ``done``. The search starts on the third falling edge of
+the clock after the later of reset release and ``ready``, and ``done`` rises with the
+decision on bit 0 on the 32nd, 29 clocks after the search starts; the code last changes on
+the 27th edge when bit 0 is kept and on the 32nd when it is cleared, and is then held.
+Release ``rst_n`` only once the supply lies within 1.08 to 1.32 V and ``ready`` is high.
+Released earlier, the search waits for ``ready``, and on a slow ramp it can run on a supply
+that is still below 1.08 V. After a 100 ns supply ramp the search ends 414 to 424 ns
 after the ramp starts at the slow corners (whole converter).
 
 Ports
@@ -74,7 +79,8 @@ Analog top level, ``cells/bilfold.spice`` (subcircuit ``bilfold``):
        stays in reset
    * - ready
      - out
-     - both references hold, after a settling delay that waits out a rising supply
+     - both references hold, after a settling delay that waits out a supply rising faster
+       than about 0.65 V/us
    * - dclk
      - out
      - clock for the logic
@@ -98,7 +104,8 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
      - dclk from the clock generator; registers act on its falling edge
    * - rst_n
      - in
-     - asynchronous reset, active low, released synchronously
+     - asynchronous reset, active low, released synchronously. Release it only once the
+       supply lies within 1.08 to 1.32 V and ``ready`` is high
    * - bias_ready
      - in
      - ready from the bias, synchronised inside
@@ -164,7 +171,8 @@ Converter figures, whole converter or fine path on transistors (the final CI run
      - 0.996
      - calibration
    * - Calibration time
-     - from the later of reset release and ready
+     - falling clock edges from the later of reset release and ready to the last trim change
+       (``done`` on the 32nd)
      - 27 clocks
      - 27 clocks
      - 27 clocks

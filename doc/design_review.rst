@@ -209,3 +209,9 @@ reading of the plan.
      - serious
      - Both DACs run from a trim current that falls with temperature.
      - ``signoff/held_trim.toml`` (open), ``make held-trim``.
+   * - R5
+     - No document said when rst_n may be released, so a search could run on a supply below
+       1.08 V.
+     - moderate
+     - The datasheet says to release it once the supply is in range and ready is high.
+     - The datasheet's rst_n row and Operation.

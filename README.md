@@ -41,7 +41,7 @@ specification's (`signoff/bilfold.limits.toml`), except the rows marked as the p
 | DNL, codes 1 to 62 | 0.7 LSB | 0.044 | 0.143 | 0.047 | 0.054 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
 | Smallest fine slope at a crossing | | 13.0 | 7.3 | 11.8 | 17.1 uA/LSB | `dnl` |
-| Calibration settling | 40 clocks | 27 | 27 | 27 | 32 | `calibration`, 1 us supply ramp |
+| Calibration settling, falling clock edges from the later of reset release and ready to the last trim change (`done` on the 32nd) | 40 clocks | 27 | 27 | 27 | 32 | `calibration`, 1 us supply ramp |
 | Replica linear range / target | 0.9 to 1.1 | 1.000 | 0.998 | 1.000 | 0.996 | `calibration` |
 | Final trim code (project's row) | 2 to 29 | 19 | 7 | 21 | 24 | `calibration` |
 | Replica target code (plan: 6 to 25) | | 18.97 | 7.05 | 20.94 | 24.15 | `make replica-sweep`, recorded on the tree before the last bias change |
@@ -252,7 +252,7 @@ rejected, and 19,807 Newton iterations, about 70 accepted points a clock, most o
 - Each comparator's latch carries a 0.05 fF load on one side, so that a latch with exactly
   equal inputs decides within about 0.6 ns (0.1 to 0.2 uA of offset).
 - The bias holds `ready` while the supply still rises faster than about 0.65 V/us, so
-  calibration does not start on a supply that is still rising.
+  calibration does not start on a supply that still rises faster than about 0.65 V/us.
 - The trim search raises `done` with its last decision, 29 clocks after it starts, in place of
   the plan's 32 clocks.
 - The folder's schematic carries no wire loads, since it is simulated from its extracted
