@@ -33,8 +33,8 @@ of coarse decisions that are high, the fold is m = t - 1 + ((t + c0) mod 2). The
 ``under`` is set for m = -1 and ``over`` for m = 4.
 
 The bias raises ``ready`` once both of its references hold and the supply has stopped
-rising faster than about 0.65 V/us, which is 88 to 158 ns after the supply reaches 90% of a
-100 ns ramp and 45 to 80 ns after the end of a 1 us ramp. Until then the comparators' strobe
+rising faster than about 0.65 V/us, which is 89 to 162 ns after the supply reaches 90% of a
+100 ns ramp and 48 to 80 ns after the end of a 1 us ramp. Until then the comparators' strobe
 is held low, so every latch stays in reset while the bias starts. After reset is released
 and ``ready`` has risen (each through a two-stage synchroniser), the trim search sets trim
 bits 4 to 0 in turn, waits five clocks for the bias after setting each, and keeps a bit
@@ -47,8 +47,8 @@ decision on bit 0 on the 32nd, 29 clocks after the search starts; the code last 
 the 27th edge when bit 0 is kept and on the 32nd when it is cleared, and is then held.
 Release ``rst_n`` only once the supply lies within 1.08 to 1.32 V and ``ready`` is high.
 Released earlier, the search waits for ``ready``, and on a slow ramp it can run on a supply
-that is still below 1.08 V. After a 100 ns supply ramp the search ends 414 to 424 ns
-after the ramp starts at the slow corners (whole converter).
+that is still below 1.08 V. After a 100 ns supply ramp the search ends 424 ns after the
+ramp starts at the slow corners (whole converter).
 
 Ports
 -----
@@ -122,8 +122,8 @@ Logic, ``rtl/bilfold_logic.sv`` (module ``bilfold_logic``):
 Performance
 -----------
 
-Converter figures, whole converter or fine path on transistors (the final CI run, commit
-753a0e5; the folder from its extracted layout):
+Converter figures, whole converter or fine path on transistors (the CI run on commit 48307e4;
+the folder from its extracted layout):
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ Converter figures, whole converter or fine path on transistors (the final CI run
      - sine
    * - Power
      - 200 MS/s, with 0.48 mW budgeted for the logic
-     - 14.78 mW
+     - 15.09 mW
      - 
      - 
      - 
@@ -152,64 +152,64 @@ Converter figures, whole converter or fine path on transistors (the final CI run
    * - DNL, codes 1 to 62
      - searched trim
      - 0.044 LSB
-     - 0.143 LSB
+     - 0.151 LSB
      - 0.047 LSB
      - 0.054 LSB
      - dnl
    * - Trim code after the search
      - 1 us supply ramp
+     - 17
+     - 15
+     - 12
      - 19
-     - 7
-     - 21
-     - 24
      - calibration
    * - Replica linear range / fold spacing
      - final code
      - 1.000
-     - 0.998
-     - 1.000
-     - 0.996
+     - 1.013
+     - 0.985
+     - 0.990
      - calibration
    * - Calibration time
      - falling clock edges from the later of reset release and ready to the last trim change
        (``done`` on the 32nd)
      - 27 clocks
      - 27 clocks
-     - 27 clocks
      - 32 clocks
+     - 27 clocks
      - calibration
    * - Smallest fine-signal slope at a crossing
      - searched trim
      - 13.0 uA/LSB
      - 7.3 uA/LSB
      - 11.8 uA/LSB
-     - 17.1 uA/LSB
+     - 17.0 uA/LSB
      - dnl
    * - Folder settling to 1/4 LSB, extracted
      - bin 59 sine held one LSB past a crossing
-     - 2.49 ns
-     - 4.29 ns
-     - 2.79 ns
-     - 2.24 ns
+     - 2.48 ns
+     - 4.28 ns
+     - 2.83 ns
+     - 2.21 ns
      - folder_extracted
    * - Folder settling to 1/4 LSB, schematic
      - same run
-     - 2.38 ns
-     - 4.13 ns
-     - 2.67 ns
-     - 2.17 ns
+     - 2.37 ns
+     - 4.11 ns
+     - 2.70 ns
+     - 2.15 ns
      - folder_extracted
    * - Crossing shift, extracted against schematic
      - sampled 2.5 ns after the hold edge
-     - 0.057 LSB
-     - 0.262 LSB
-     - 0.098 LSB
-     - 0.021 LSB
+     - 0.055 LSB
+     - 0.251 LSB
+     - 0.110 LSB
+     - 0.019 LSB
      - folder_extracted
 
-Block figures (the final CI run for the comparator, startup and stability benches; the
-track_hold and bias benches, which no row uses, from a ``signoff sim`` run of the tree before
-the ready delay's sink and the comparator's latch tilt were changed):
+Block figures (the CI run on commit 48307e4 for the comparator, startup and stability
+benches; the track_hold and bias benches, which no row uses, from a ``signoff sim`` run of
+this tree):
 
 .. list-table::
    :header-rows: 1
@@ -286,46 +286,47 @@ the ready delay's sink and the comparator's latch tilt were changed):
      - bias
    * - bias
      - start-up, master / constant-gm, from a 100 ns supply ramp
-     - 68 / 70 ns
-     - 125 / 89 ns
-     - 121 / 140 ns
-     - 53 / 86 ns
+     - 70 / 68 ns
+     - 134 / 88 ns
+     - 123 / 140 ns
+     - 41 / 85 ns
      - startup
    * - bias
      - ready after the supply reaches 90% of a 100 ns ramp
-     - 110 ns
-     - 158 ns
-     - 151 ns
-     - 88 ns
+     - 111 ns
+     - 162 ns
+     - 150 ns
+     - 89 ns
      - startup
    * - bias
      - ready after the end of a 1 us ramp
      - 60 ns
-     - 78 ns
-     - 63 ns
-     - 47 ns
+     - 80 ns
+     - 64 ns
+     - 48 ns
      - startup
    * - bias
      - supply current
-     - 596 uA
-     - 548 uA
-     - 518 uA
-     - 668 uA
+     - 715 uA
+     - 562 uA
+     - 689 uA
+     - 833 uA
      - bias
    * - bias
      - phase margin of the worst of three loops
-     - 66.6 deg
-     - 78.1 deg
-     - 72.0 deg
-     - 62.1 deg
+     - 66.9 deg
+     - 78.4 deg
+     - 72.2 deg
+     - 62.4 deg
      - stability
 
-Over 20 fixed-seed draws at typical (bench ``matching``, the final CI run), the comparator's
-random offset is 0.073 LSB sigma through the fine slope, the crossing of preamp 32 has a
-sigma of 0.186 LSB and that of F0 against its preamp 0.190 LSB, against 0.12 and 0.20 LSB in
-the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.226 to 0.338 LSB
-(the folder's draws changed when the extraction's parallel units were merged).
-Over 8 draws the calibrated range stayed within 0.948 to 1.013 of its target, and within
+Over 20 fixed-seed draws at typical (bench ``matching``, the CI run on commit 48307e4), the
+comparator's random offset is 0.072 LSB sigma through the fine slope, the crossing of preamp
+32 has a sigma of 0.162 LSB and that of F0 against its preamp 0.308 LSB, against 0.12 and
+0.20 LSB in the matching budget; earlier runs of other draws gave 0.137 to 0.188 and 0.190 to
+0.338 LSB (each device added to a block ahead of the fine path gives its devices other
+random numbers). Over 8 draws the calibrated range stayed within 0.929 to 1.020 of its
+target, and within
 0.930 to 1.032 over 8 draws at slow_cold on the tree before the last bias change (``make
 calibration-draws``, ``doc/calibration_draws.txt``). Twenty draws of ``make mismatch``
 (``doc/mismatch.txt``, on the tree before the ready delay's sink and the latch tilt) gave a
@@ -335,10 +336,10 @@ in one draw.
 The folder settling bench leads each hold edge by the track-and-hold's aperture delay, which
 a run of the front end alone measures first (79, 62 and 30 ps at crossings 16, 32 and 48 at
 typical, up to 238 ps at slow_cold), and judges each output against its response to the input
-held at each instant. At slow_hot, where the search finds trim code 7, the folder settles with
-a time constant near 0.7 ns. ``make replica-sweep`` (``doc/replica_sweep.txt``, on the tree
-before the last bias change) puts the replica's target at codes 18.97, 7.05, 20.94 and 24.15
-at typ, slow_hot, slow_cold and fast_cold, inside the plan's 6 to 25.
+held at each instant. At slow_hot the folder settles slowest, 4.28 ns at trim code 15; on the
+tree before the trim reference, at trim code 7, its time constant there was near 0.7 ns.
+``make replica-sweep`` (``doc/replica_sweep.txt``) puts the replica's target at codes 16.94,
+14.20, 12.56 and 19.43 at typ, slow_hot, slow_cold and fast_cold, inside the plan's 6 to 25.
 
 Model
 -----
@@ -412,7 +413,7 @@ sees. What the fit leaves at the channels within 2 LSB of their crossing,
 not in the model; as an uncorrelated error it would take about 0.2 and
 0.6 dB off the SNDR.
 
-Model figures (bench ``model``, the final CI run):
+Model figures (bench ``model``, the CI run on commit 48307e4):
 
 .. list-table::
    :header-rows: 1
@@ -435,29 +436,29 @@ Model figures (bench ``model``, the final CI run):
      - same record
      - 49.0 dB
      - 46.2 dB
-     - 50.4 dB
+     - 50.2 dB
      - 46.7 dB
      - 45 dB or more (stretch)
    * - SNDR with the noise off
      - same record
      - 37.2 dB
-     - 36.7 dB
+     - 36.6 dB
      - 37.7 dB
      - 37.2 dB
      -
    * - INL, DNL with nominal devices
      - static sweep through the model
-     - 0.052, 0.040 LSB
-     - 0.252, 0.140 LSB
-     - 0.056, 0.050 LSB
-     - 0.063, 0.050 LSB
+     - 0.054, 0.040 LSB
+     - 0.275, 0.145 LSB
+     - 0.054, 0.045 LSB
+     - 0.063, 0.055 LSB
      -
    * - trim code, track bandwidth
      - model's block runs
-     - 19, 1067 MHz
-     - 7, 673 MHz
-     - 21, 755 MHz
-     - 24, 1277 MHz
+     - 17, 1067 MHz
+     - 15, 673 MHz
+     - 12, 755 MHz
+     - 19, 1277 MHz
      -
    * - kT/C, comparator noise
      - .noise estimates
@@ -471,19 +472,20 @@ The ``inl`` bench runs one fixed-seed mismatch draw at typical: the fine path's 
 code 16 and the sixteen comparators' offsets from a +/-6 uA ramp, then the model's INL, the
 worst of transitions 1 to 63 against the line through the first and the last. The encoder
 counts ones, so a crossing that passes its neighbour narrows a code rather than losing it.
-Over the 20 draws of the final CI run the model's INL is 0.56 to 1.69 LSB against the
-specification's 1.0, with 7 draws over and draw 9 the worst, a DNL of 0.40 to 1.0 LSB, and one
-code missing in draw 13. The transistor-level reading of the same sweeps and offsets gives
-0.56 to 1.69 LSB. Over the draws of the extraction before its parallel units were merged (a
-``signoff sim`` run) the model gave 0.66 to 1.82 LSB. The preamp crossings and the interpolator mirror's offsets set it,
+Over the 20 draws of the CI run on commit 48307e4 the model's INL is 0.75 to 1.29 LSB against
+the specification's 1.0, with 10 draws over and draw 11 the worst, a DNL of 0.46 to 1.17 LSB,
+and no code missing. The transistor-level reading of the same sweeps and offsets gives 0.75
+to 1.29 LSB. The draws of the tree before the trim reference, whose bias held other devices,
+gave 0.56 to 1.69 LSB, and those of the extraction before its parallel units were merged (a
+``signoff sim`` run) 0.66 to 1.82 LSB. The preamp crossings and the interpolator mirror's offsets set it,
 and the per-channel offset trim of the plan is not built.
 
 The ``sine`` bench starts the model's block runs in a second process beside the whole
 converter's deck, and prints ``model_gap_db``, the difference between the model's SNDR with
 its noise off on the record's own sampling instants and the record's SNDR, failing if the two
-searches found different trim codes. In the final CI run the model gave 37.16 dB on the
-record's instants against the transistors' 37.21 dB, a gap of 0.06 dB against the 1.5 dB
-allowed, both at trim code 19.
+searches found different trim codes. In the CI run on commit 48307e4 the model gave 37.16 dB
+on the record's instants against the transistors' 37.21 dB, a gap of 0.06 dB against the
+1.5 dB allowed, both at trim code 17.
 
 Logic
 -----
@@ -547,7 +549,7 @@ Plots
 
 The plots are drawn by ``python3 -m bilfold.plots`` and, for the spectrum, by ``python3 -m
 bilfold.spectrum``, from the run of the bench named in each caption. The spectrum, fine
-signals, DNL and INL come from the final CI run (commit 753a0e5, the folder from its extracted
+signals, DNL and INL come from the CI run on commit 48307e4 (the folder from its extracted
 layout), and the replica sweep from ``make replica-sweep`` (schematic, since the replica holds
 no drawn block). The layout is drawn by ``layout/folder.py``.
 
@@ -559,7 +561,7 @@ no drawn block). The layout is drawn by ``layout/folder.py``.
 .. figure:: model_spectrum.png
 
    Spectrum of the model's 128 samples in bin 59 at -0.5 dBFS with its noise, typical corner
-   (bench ``model``, the final CI run, drawn by ``python3 -m bilfold.plots``).
+   (bench ``model``, the CI run on commit 48307e4, drawn by ``python3 -m bilfold.plots``).
 
 .. figure:: inl.png
 

@@ -108,7 +108,7 @@ Time step too small at the trim reference's pair.
   each gate both ran through, and so did a smaller pair on the same draws. The series
   resistors stay, since the pair draws no gate current.
 
-Time step too small at slow_cold during the record.
+Time step too small at slow_cold and slow_hot during the record.
   With the replica on its own line, the ramp at slow_cold stopped at 620.628 ns (step
   1.25e-21 s, cause unrecorded), 0.63 ns after a strobe edge in the record, and the deck cut at
   622 ns stopped alone at the same instant (8 minutes a run). In the last accepted step all
@@ -117,10 +117,21 @@ Time step too small at slow_cold during the record.
   clock rose from 0.23 to 0.84 V while its latch, lifted 35 to 39 mV above the supply by the
   edge, stood 4 mV from balance on its 8 mV input. Every input of the logic's bridges stood
   at a rail. The same cut deck ran through 622 ns with the twenty comparators' strobe tied
-  off, and again with only the replica comparator's strobe tied off. The numerical cause is
-  not found. Nothing reads the replica comparator once the search has ended, so the top level
-  now takes done from the logic, and the replica comparator's strobe receiver, a NAND of the
-  strobe and done inverted, holds its latch in reset from then on.
+  off, and again with only the replica comparator's strobe tied off. Nothing reads the
+  replica comparator once the search has ended, so the top level now takes done from the
+  logic, and the replica comparator's strobe receiver, a NAND of the strobe and done
+  inverted, holds its latch in reset from then on. With it the whole ramp at slow_cold ran
+  through, but in the CI run on commit 48307e4 the ramp at slow_hot, which had run through
+  before, stopped the same way at 840.6 ns, 0.6 ns after a strobe edge, and the deck cut at
+  842 ns stopped alone there. So the receiver moved the stop and did not remove its cause.
+  Reading every bridge input against a node at -vdd (thresholds at 1.5 vdd), so that no
+  input's convergence test sits near 0 V, moved the cut deck's stop to 310.6 ns, again
+  0.6 ns after a strobe edge, and was not kept. At both stops the last steps show the
+  clock generator's inner nodes (l1, f1, f0b, bn1, d0) and dclk alternating from step to
+  step by 10 to 70 mV, the trapezoidal rule's ringing, but with xmu 0.45 in place of 0.49
+  the cut deck stopped at 420.6 ns, once more 0.6 ns after a strobe edge, so stronger
+  damping moves the stop too and was not kept. Open: the cause is not found, and the four
+  ramp rows at slow_hot are listed without a value.
 
 Balanced latches after ready at slow_hot.
   The ramp deck at slow_hot, cut at 345 ns, stopped alone at 341.283 ns (step 1.25e-21 s)
@@ -533,8 +544,8 @@ Crossed corners
 ``make crossed`` runs each block's shortest bench, the replica, folder settling, dnl and
 calibration benches at ff, 1.08 V, 110 C (fast_hot_low), ss, 1.32 V, 0 C (slow_cold_high) and
 tt with resistors and capacitors at wcs and at bcs (``benches/crossed.toml``), outside the
-sign-off. The figures below are from its run on the tree with the damped trapezoidal rule and
-the merged extraction (schematic, with the folder extracted).
+sign-off. The figures below are from its run on the tree of the replica's own tail line
+(commit 48307e4; schematic, with the folder extracted).
 
 .. list-table::
    :header-rows: 1
@@ -545,25 +556,25 @@ the merged extraction (schematic, with the folder extracted).
      - typ_passives_high
      - typ_passives_low
    * - dnl: DNL, trim code, smallest slope
-     - 0.81 LSB, 6, 4.3 uA/LSB
-     - 0.048 LSB, 23, 13.5 uA/LSB
-     - 0.045 LSB, 21, 12.5 uA/LSB
-     - 0.049 LSB, 17, 13.5 uA/LSB
+     - 0.80 LSB, 21, 4.4 uA/LSB
+     - 0.048 LSB, 14, 13.5 uA/LSB
+     - 0.045 LSB, 18, 12.4 uA/LSB
+     - 0.049 LSB, 15, 13.5 uA/LSB
    * - calibration: range, code, clocks
-     - 1.053, 5, 27
-     - 0.989, 23, 27
-     - 1.003, 21, 27
-     - 1.000, 17, 27
-   * - folder settling, extracted (schematic)
-     - 2.84 (2.65) ns
-     - 2.80 (2.69) ns
-     - 2.70 (2.59) ns
-     - 2.28 (2.17) ns
+     - 1.046, 19, 27
+     - 0.989, 14, 32
+     - 0.988, 18, 32
+     - 0.996, 15, 27
+   * - folder settling, extracted
+     - 3.39 ns
+     - 2.68 ns
+     - 2.59 ns
+     - 2.17 ns
    * - crossing shift, extracted against schematic
-     - 0.205 LSB
-     - 0.080 LSB
+     - 0.173 LSB
+     - 0.078 LSB
      - 0.079 LSB
-     - 0.038 LSB
+     - 0.037 LSB
    * - comparator decision, held output
      - 0.38 ns, 0.996
      - 0.34 ns, 0.997
@@ -576,20 +587,21 @@ the merged extraction (schematic, with the folder extracted).
      - 1251 MHz, 11.6%, 0.08 mV
    * - bias: start-up, worst phase margin
      - 62 ns, 75.9 degrees
-     - 119 ns, 67.4 degrees
-     - 81 ns, 68.3 degrees
-     - 65 ns, 64.7 degrees
+     - 121 ns, 67.6 degrees
+     - 80 ns, 68.5 degrees
+     - 52 ns, 65.0 degrees
    * - replica: target code
-     - not measured (3.5 before the offset step)
-     - 23.7
-     - 21.0
-     - 17.1
+     - 16.9 (its comparator's offset reads -38.9 mV in this bench)
+     - 14.6
+     - 18.8
+     - 15.3
 
 Every figure holds at the crossed corners as at the locked ones, except the DNL at
 fast_hot_low below, and the folder settling, which misses its 2.0 ns there as at every
-locked corner (listed under the settling row). In the run before (the tree before the latch
-tilt and the supply-rate detector's last change) the same benches gave the same verdicts,
-with the DNL at fast_hot_low at 0.80 LSB.
+locked corner (listed under the settling row). On the trees before the trim reference the
+same benches gave the same verdicts, with the DNL at fast_hot_low at 0.80 and 0.81 LSB at
+trim code 6; the trim reference moves the code found there to 21 and leaves the fold ends
+where they were.
 
 Fold ends at ff, 1.08 V, 110 C.
   The dnl bench gave 0.81 LSB at code 4 and 0.74 LSB at code 5, against the 0.7 LSB of the
@@ -601,7 +613,12 @@ Fold ends at ff, 1.08 V, 110 C.
   the supply rose; with the bias's rate detector it ran through. The replica bench found its
   target at code 3.5 there and could not measure its comparator's offset, because at code 16
   its ramp of +/-5 uA does not reach balance; the calibration bench's search, which is what
-  the converter uses, ends at code 5 with a range of 1.053.
+  the converter uses, ends at code 5 with a range of 1.053. With the trim reference the
+  search ends at code 21 there, since the trim current itself falls with temperature, and
+  the dnl bench gives 0.80 LSB at code 4 with a smallest slope of 4.4 uA/LSB (``make
+  crossed`` on commit 48307e4); the replica bench reads its comparator's offset as -38.9 mV
+  there against -2.3 to -3.7 mV at the other corners, which was not looked into further,
+  while the calibration bench's range is 1.046.
 
 Layout
 ------
@@ -858,13 +875,13 @@ Held trim across temperature.
 
   With 5.5 times the small side (kept) ff at 1.08 V and 110 C gives 0.65 LSB from 0 C and
   0.74 LSB from 55 C, tt gives 0.285 LSB from 0 C, and a code found at 110 C and held at 0 C
-  gives 0.06 to 0.17 LSB (signoff sim on this tree). The target lies between codes 12.6 and
+  gives 0.045 to 0.165 LSB (the held trim runs below). The target lies between codes 12.6 and
   26.8 over the 27 points and moves downward from a colder to a hotter point by at most
   2.1 codes (ff, 1.08 V, 55 to 110 C), where it had moved by 14 to 18; at 1.32 V it rises
   by up to 7.4 codes, which leaves a hot part with less tail current than its own code. Six
   times spread the target over more than 13 codes and put it beyond code 31 at 1.32 V and
   110 C. The remaining 0.74 LSB at ff,
-  1.08 V, 110 C is below the 0.81 LSB that the search at that corner gives at its own code
+  1.08 V, 110 C is below the 0.80 LSB that the search at that corner gives at its own code
   (Fold ends at ff, 1.08 V, 110 C), because there the search ends about five codes above the
   replica's target. ``make held-trim`` runs the bench for every pair of 0, 55 and 110 C at tt,
   ss and ff and both supply ends (``doc/held_trim.txt``): no code is missing at any of the 36

@@ -141,12 +141,13 @@ reading of the plan.
    * - 15
      - CI near its limit: 79 minutes with the whole-converter decks at 28 to 45 minutes.
      - serious
-     - The bias raises ready once the supply stops rising, the search ends 414 to 424 ns
-       after a 100 ns ramp at the slow corners, and the records start at the 87th clock
-       edge. Matching draws are short block runs. The time-step stop is cured (xmu 0.49) and
-       no deck is run again, and the extracted folder is simulated with its parallel units
-       merged. The final CI run took 57.9 minutes and 305 CPU-minutes on 8 cores (open
-       against 45 minutes and 250 CPU-minutes, listed).
+     - The bias raises ready once the supply stops rising, the search ends 424 ns after a
+       100 ns ramp at the slow corners, and the records start at the 87th clock edge.
+       Matching draws are short block runs. The time-step stop at fast_cold is cured
+       (xmu 0.49), a stop of the ramp at slow_hot is open (listed), no deck is run again,
+       and the extracted folder is simulated with its parallel units merged. The CI run on
+       commit 48307e4 took 45.1 minutes and 232 CPU-minutes on 8 cores (open against the
+       200 CPU-minutes of a 2-core machine, listed).
      - The README's measured CI time.
    * - 16
      - The revision's mirror budget was half of what 0.8 um2 units give (0.32 LSB at 11 uA/LSB).

@@ -26,40 +26,41 @@ extracted layout (KLayout drawing, Magic extraction of capacitance through `sign
 units merged) and every other block from its schematic with junction areas and estimated wire
 loads, or from the Python model where a row says so, whose parameters come from block runs at
 the same corner in the same bench. Unless a row names another run, the figures are from the
-whole `signoff run` of `make check` on a clean clone (the final CI run, on commit 753a0e5:
-SIGNOFF PASS for the folder, SIGNOFF OPEN for the converter). The limits are the
+whole `signoff run` of `make check` on a clean clone (the CI run on commit 48307e4: SIGNOFF
+PASS for the folder; the converter's one failure there beside its listed rows, the ramp at
+slow_hot that ngspice stopped, is now listed in `signoff/pending`). The limits are the
 specification's (`signoff/bilfold.limits.toml`), except the rows marked as the project's own.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Ramp: first code | 0 at most | 0 | 0 | 0 | 0 | `ramp`, whole converter with its logic |
-| Ramp: last code | 63 at least | 63 | 63 | 63 | 63 | `ramp` |
-| Ramp: steps down | 0 | 0 | 0 | 0 | 0 | `ramp` |
-| Ramp: largest step | 2 codes | 1 | 1 | 1 | 1 | `ramp` |
-| Trim code found in the ramp deck | | 19 | 7 | 19 | 23 | `ramp` |
-| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | 0.039 | 0.039 | 0.040 | `ramp` |
-| DNL, codes 1 to 62 | 0.7 LSB | 0.044 | 0.143 | 0.047 | 0.054 | `dnl`, fine path at the corner's trim |
+| Ramp: first code | 0 at most | 0 | no value (open) | 0 | 0 | `ramp`, whole converter with its logic; at slow_hot ngspice stops at 840.6 ns |
+| Ramp: last code | 63 at least | 63 | no value (open) | 63 | 63 | `ramp` |
+| Ramp: steps down | 0 | 0 | no value (open) | 0 | 0 | `ramp` |
+| Ramp: largest step | 2 codes | 1 | no value (open) | 1 | 1 | `ramp` |
+| Trim code found in the ramp deck | | 17 | 15 (before the stop) | 12 | 19 | `ramp` |
+| Tap error at the strobe | 0.05 LSB (plan) | 0.040 | | 0.039 | 0.040 | `ramp` |
+| DNL, codes 1 to 62 | 0.7 LSB | 0.044 | 0.151 | 0.047 | 0.054 | `dnl`, fine path at the corner's trim |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | `dnl` |
-| Smallest fine slope at a crossing | | 13.0 | 7.3 | 11.8 | 17.1 uA/LSB | `dnl` |
-| Calibration settling, falling clock edges from the later of reset release and ready to the last trim change (`done` on the 32nd) | 40 clocks | 27 | 27 | 27 | 32 | `calibration`, 1 us supply ramp |
-| Replica linear range / target | 0.9 to 1.1 | 1.000 | 0.998 | 1.000 | 0.996 | `calibration` |
-| Final trim code (project's row) | 2 to 29 | 19 | 7 | 21 | 24 | `calibration` |
-| Replica target code (plan: 6 to 25) | | 18.97 | 7.05 | 20.94 | 24.15 | `make replica-sweep`, recorded on the tree before the last bias change |
-| Bias start-up, master / constant-gm | 1000 ns | 68 / 70 | 125 / 89 | 121 / 140 | 53 / 86 | `startup` |
-| Ready after the supply at 90%, 100 ns ramp | | 110 | 158 | 151 | 88 ns | `startup` |
-| Ready after the end of a 1 us ramp | | 60 | 78 | 63 | 47 ns | `startup` |
-| Bias phase margin, worst of three loops | 45 degrees | 66.6 | 78.1 | 72.0 | 62.1 | `stability` |
+| Smallest fine slope at a crossing | | 13.0 | 7.3 | 11.8 | 17.0 uA/LSB | `dnl` |
+| Calibration settling, falling clock edges from the later of reset release and ready to the last trim change (`done` on the 32nd) | 40 clocks | 27 | 27 | 32 | 27 | `calibration`, 1 us supply ramp |
+| Replica linear range / target | 0.9 to 1.1 | 1.000 | 1.013 | 0.985 | 0.990 | `calibration` |
+| Final trim code (project's row) | 2 to 29 | 17 | 15 | 12 | 19 | `calibration` |
+| Replica target code (plan: 6 to 25) | | 16.94 | 14.20 | 12.56 | 19.43 | `make replica-sweep` (`doc/replica_sweep.txt`) |
+| Bias start-up, master / constant-gm | 1000 ns | 70 / 68 | 134 / 88 | 123 / 140 | 41 / 85 | `startup` |
+| Ready after the supply at 90%, 100 ns ramp | | 111 | 162 | 150 | 89 ns | `startup` |
+| Ready after the end of a 1 us ramp | | 60 | 80 | 64 | 48 ns | `startup` |
+| Bias phase margin, worst of three loops | 45 degrees | 66.9 | 78.4 | 72.2 | 62.4 | `stability` |
 | Comparator decision | 0.6 ns (plan) | 0.35 | 0.57 | 0.56 | 0.24 | `comparator` |
 | Comparator held output (project's row) | 0.9 of vdd | 0.997 | 0.997 | 0.997 | 0.997 | `comparator` |
-| Folder settling, extracted, bin 59 | 2.0 ns | 2.49 | 4.29 | 2.79 | 2.24 | `folder_extracted` (open) |
-| Folder settling, schematic, same run | 1.6 ns (plan) | 2.38 | 4.13 | 2.67 | 2.17 | `folder_extracted` |
-| Crossing shift, extracted against schematic | 0.25 LSB | 0.057 | 0.262 | 0.098 | 0.021 | `folder_extracted` (open at slow_hot) |
+| Folder settling, extracted, bin 59 | 2.0 ns | 2.48 | 4.28 | 2.83 | 2.21 | `folder_extracted` (open) |
+| Folder settling, schematic, same run | 1.6 ns (plan) | 2.37 | 4.11 | 2.70 | 2.15 | `folder_extracted` |
+| Crossing shift, extracted against schematic | 0.25 LSB | 0.055 | 0.251 | 0.110 | 0.019 | `folder_extracted` (open at slow_hot) |
 | SNDR, 128 samples, bin 5 | 33 dB at typ | 37.2 | | | | `sine`, whole converter with its logic |
-| Power at 200 MS/s | 16 mW at typ | 14.78 | | | | `sine` |
+| Power at 200 MS/s | 16 mW at typ | 15.09 | | | | `sine` |
 | SNDR, model with noise, 128 samples, bin 59 | 33 dB | 37.3 | 36.7 | 37.7 | 37.2 | `model` |
-| SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | 50.4 | 46.7 | `model` |
+| SFDR, model, bin 59 (stretch) | 45 dB | 49.0 | 46.2 | 50.2 | 46.7 | `model` |
 | Model against transistors, noise off, bin 5 | 1.5 dB at typ | 0.06 | | | | `sine` (model 37.16 dB, transistors 37.21 dB) |
-| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.69 (open) | | | | `inl`, 0.56 to 1.69 LSB, 7 draws over |
+| INL, model, worst of 20 fixed-seed draws | 1.0 LSB at typ | 1.29 (open) | | | | `inl`, 0.75 to 1.29 LSB, 10 draws over |
 | Logic bench: checks, failures | 1 at least, 0 | 49,974, 0 | | | | `logic_bench`, Icarus |
 | Outputs unknown after reset | 0 | 0 | | | | `reset_test`, Icarus |
 | Route violations; setup and hold slack | 0; 0 ns at least | 0; 0.412 ns (slow); 0.119 ns (fast) | | | | `flow`, OpenROAD |
@@ -69,10 +70,10 @@ against the plan's matching budget, and the `calibration` bench over 8 draws:
 
 | Row | Limit | Final CI run | Earlier runs | First cut |
 |---|---|---|---|---|
-| Preamp 32 crossing, input referred | 0.12 LSB | 0.186 (open) | 0.186, 0.137, 0.188 | 0.197 |
-| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.190 (draws of the merged extraction) | 0.226, 0.244, 0.254, 0.338 | 0.643 |
-| Comparator offset through the fine slope | 0.12 LSB | 0.073 | 0.073, 0.076 | 15 of 20 draws unresolved |
-| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.948 to 1.013 | 0.928 to 1.051 | codes 0 to 31 in 4 draws |
+| Preamp 32 crossing, input referred | 0.12 LSB | 0.162 (open) | 0.186, 0.137, 0.188 | 0.197 |
+| F0 against its preamp (pairs, summing sources, mirror) | 0.20 LSB | 0.308 (open) | 0.190, 0.226, 0.244, 0.254, 0.338 | 0.643 |
+| Comparator offset through the fine slope | 0.12 LSB | 0.072 | 0.073, 0.073, 0.076 | 15 of 20 draws unresolved |
+| Calibrated range over 8 draws (each within) | 0.9 to 1.1 | 0.929 to 1.020 | 0.948 to 1.013, 0.928 to 1.051 | codes 0 to 31 in 4 draws |
 | Calibrated range over 8 draws at slow_cold, `make calibration-draws` | 0.9 to 1.1 | not run on this tree | 0.930 to 1.032, every draw ready; 0.917 to 1.026 in 6 draws, 2 never ready | |
 | Transistor-level INL over 20 draws, `make mismatch` | 1.0 LSB (model row) | | 0.64 to 1.83 LSB, DNL 0.45 to 1.01 LSB, 2 missing codes in 1 draw (`doc/mismatch.txt`, the tree before the last bias and comparator changes) | 2.77 LSB in 1 draw |
 
@@ -80,15 +81,16 @@ The draws of each run are other draws of the same fine path whenever a block tha
 holds has changed (the bias among them), so the spread of the sigmas shows how far 20 draws
 scatter. Merging the extraction's parallel units gave the folder's devices new random numbers
 (one draw for each merged array in place of one for each unit), so F0 against its preamp moved
-from 0.226 to 0.190 LSB on draws that are statistically the same, and meets its 0.20 LSB by
-less than the scatter of a 20-draw sigma. The folder settling bench leads each hold edge by the track-and-hold's aperture
+from 0.226 to 0.190 LSB on draws that are statistically the same, and the bias's new devices
+moved it to 0.308 LSB (design notes, Draws that follow the netlist). The folder settling bench leads each hold edge by the track-and-hold's aperture
 delay, which it measures first in a run of the front end alone, judges each output against
 its response to the input held at each instant, and times it to the end of the hold; the
 2.45 to 2.50 ns of earlier runs were read at the strobe as a cut-off. At slow_hot the folder
-settles with a time constant near 0.7 ns at trim code 7, on its schematic as on its layout,
-which is also why its sampled crossings move by 0.26 LSB between the two.
+settled with a time constant near 0.7 ns at trim code 7 on the tree before the trim
+reference, on its schematic as on its layout, which is also why its sampled crossings move
+between the two (0.251 LSB now, at trim code 15).
 
-The power is the simulated supply and reference power (14.30 mW, of which 0.12 mW from the
+The power is the simulated supply and reference power (14.61 mW, of which 0.12 mW from the
 references) plus the plan's 0.48 mW budget for the logic, which runs in Icarus and draws
 nothing in the simulation. It meets the 16 mW limit but not the plan's aim of 14 mW.
 
@@ -97,7 +99,7 @@ The logic's rows come from OpenROAD, not from ngspice. `python3 -m bilfold.flow`
 reading the SystemVerilog through `read_slang`, timing repair at the flow's slow and fast
 Liberty corners and a 5% derate, early and late. The routed block is then timed again in one
 session for each corner, from the final database and the flow's extracted parasitics. The
-figures are from the final CI run:
+figures are from the CI run on commit 48307e4:
 
 | Row | Limit | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Worst |
 |---|---|---|---|---|
@@ -109,10 +111,18 @@ The block has 365 cells (45 registers) on a die of 148.25 x 148.25 um, and the f
 under 2 minutes on two threads.
 
 Outside CI, `make crossed` ran the block benches, the folder settling, dnl and calibration
-benches at four crossed corners on this tree; the dnl bench gives 0.81 LSB at the fold ends at
-ff, 1.08 V, 110 C, the folder misses its settling there as at every corner, and every other
-figure holds there (`doc/design_notes.rst`, Crossed corners). The
+benches at four crossed corners on commit 48307e4; the dnl bench gives 0.80 LSB at the fold
+ends at ff, 1.08 V, 110 C, the folder misses its settling there as at every corner, and every
+other figure holds there (`doc/design_notes.rst`, Crossed corners). The
 drawn folder passes DRC and LVS in `signoff run signoff/folder.toml` (128 x 98.7 um).
+
+A trim code found at one temperature and held at another (`signoff/held_trim.toml`, run by
+CI): the CI run on commit 48307e4 gives a DNL of 0.74 LSB at ff, 1.08 V, 110 C with the code
+that the search finds at 55 C (open, against 0.7 LSB), 0.65 LSB with the code found at 0 C
+there and 0.285 LSB at tt, 1.08 V, 110 C from 0 C, with no missing code. `make held-trim`
+(`doc/held_trim.txt`) runs every pair of 0, 55 and 110 C at tt, ss and ff and at 1.08 and
+1.32 V; the plan's master, whose target code fell by 14 to 18 codes from 0 to 110 C, lost
+codes 1 to 4 at ff, 1.08 V, 110 C with the code found at 0 C.
 
 The model's INL over 20 draws misses its limit and is listed in `signoff/pending`. Rows
 that are not met are listed there with their reasons; the attempts on the matching rows and
@@ -158,30 +168,27 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
-The final CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, timed with
-`/usr/bin/time`) took 57.9 minutes and 305 CPU-minutes (18,177 s user, 117 s system), against
-the 60 minutes of the plan's limit, the 45 minutes and 250 CPU-minutes aimed for, and the
-about 200 CPU-minutes that a machine with 2 cores holds in CI's 120 minutes. On such a machine
-this CI would run out of time (listed in `signoff/pending`). No deck stopped, and no deck is
-run again: the decks with the logic integrate with a damped trapezoidal rule (xmu 0.49), and a
-stopped transient fails its bench.
-
-A second whole run, on a clean clone of commit 63617c0 (after which only documents, pending
-text and the sharing of one number reader changed), had its rows done after 41.7 minutes of
-the converter's sign-off (25 of 29 items, the same four open) on a quieter machine, with the
-ramps at 16.8 to 17.8 minutes; its planted faults were still running when this was written,
-so its total time and verdict are not given here.
+The CI run on commit 48307e4 (`.ci/run` on a clean clone with an empty HOME, 8 cores, timed
+with `/usr/bin/time`, beside other simulations of this project at the lowest priority) took
+45.1 minutes and 232 CPU-minutes (13,827 s user, 93 s system), against the 60 minutes of the
+plan's limit, the 45 minutes and 250 CPU-minutes aimed for, and the about 200 CPU-minutes
+that a machine with 2 cores holds in CI's 120 minutes. On such a machine this CI would run
+out of time (listed in `signoff/pending`). No deck is run again: the decks with the logic
+integrate with a damped trapezoidal rule (xmu 0.49), and a stopped transient fails its
+bench. In that run ngspice stopped the ramp at slow_hot with a time step too small at
+840.6 ns, so its rows have no value (listed, design notes).
 
 `signoff` queues the runs in the order of the locked rows, so the sine comes after the ramps,
 the dnl bench, the 20 inl draws, the calibration, folder settling and model benches, and the
-planted faults start only once every row has run. In this run the four ramps (948 ns) took 20.4
+planted faults start only once every row has run. In the final CI run of the tree before the
+trim reference (commit 753a0e5) the four ramps (948 ns) took 20.4
 to 21.8 minutes each beside seven other simulations, the inl draws 1.6 to 2.4 minutes each,
 the calibration bench about 3 minutes a corner and 2 a draw, the folder settling bench 8.6 to
 8.9 minutes a corner, the model bench 4.8 to 5.1, the flow 2.1 and the matching draws about
 a minute each. The sine (1088 ns) started 25.5 minutes into the converter's sign-off, ran
 alone from its 34th minute until the rows ended at its 48th, and the three planted faults then
 took 9 minutes (the model bench and the dnl bench again at four corners). Run alone with `signoff
-sim` on this tree beside four other simulations, the sine took 23.7 minutes (28.5 CPU-minutes
+sim` on that tree beside four other simulations, the sine took 23.7 minutes (28.5 CPU-minutes
 with the model's block runs beside it) and the ramp at slow_cold 19.4 minutes, so each
 whole-converter transient now takes about 20 minutes of one core, at the aim.
 
