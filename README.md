@@ -168,6 +168,11 @@ rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Simulation time
 
+The last whole CI run, on commit 164b817 (`.ci/run` on a clean clone with `../shared` beside it
+and an empty HOME, 8 cores, nothing else running), took 2,649 s wall (44.1 minutes) and
+13,443 s of user CPU (224 CPU-minutes), with SIGNOFF PASS for the folder and SIGNOFF OPEN for
+the converter and the held trim rows, the same rows open and the same figures as below.
+
 The CI run on commit 48307e4 (`.ci/run` on a clean clone with an empty HOME, 8 cores, timed
 with `/usr/bin/time`, beside other simulations of this project at the lowest priority) took
 45.1 minutes and 232 CPU-minutes (13,827 s user, 93 s system), against the 60 minutes of the
